@@ -1,0 +1,46 @@
+# abwide: build every view that exists so far, then test and sign off.
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+STAGE := scripts/stage
+SIGNOFF ?= signoff
+
+CELLS := abwide_inv_x1 abwide_tap abwide_fill_x1 abwide_fill_x2 abwide_fill_x4 abwide_tinv_x2 abwide_dmux8_x1
+SOURCES := $(wildcard abwide/*.py abwide/cells/*.py)
+
+.PHONY: all venv cells views rules test unit signoff clean
+
+all: cells
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+cells: build/.cells
+
+build/.cells: $(SOURCES) | $(VENV)/.installed
+	@$(STAGE) views $(PY) -m abwide.build $(CELLS)
+	touch $@
+
+# copy the rebuilt LEF into lef/, which signoff compares with build/lef
+views: cells
+	cp build/lef/*.lef lef/
+
+# rewrite abwide/rules.py from the installed kit
+rules: | $(VENV)/.installed
+	$(PY) -m abwide.rulegen
+
+unit: | $(VENV)/.installed
+	@$(STAGE) unit-tests $(PY) -m pytest -q
+
+signoff: cells
+	@$(STAGE) signoff $(SIGNOFF) run signoff/abwide.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

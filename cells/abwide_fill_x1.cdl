@@ -1,0 +1,4 @@
+* abwide_fill_x1 filler
+.SUBCKT abwide_fill_x1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,32 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO abwide_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN abwide_tap 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE abwide_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.96 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END abwide_tap
+
+END LIBRARY

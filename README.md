@@ -1,0 +1,55 @@
+# abwide
+
+abwide is a standard-cell library for IHP SG13G2 built around wide one-hot
+multiplexers for cache read paths at 1.2 V. It holds rival ways to build the
+16:1 one-hot select at the end of a read path (tri-state inverters with a bus
+keeper, a static AND-OR mux4, a conventional domino mux8 and a split domino
+mux16 with its leakage replica) and the core cells that a row of them needs.
+Every cell is drawn by our own Python generator with gdstk on a 12-track
+template, from rule values that are read out of the kit's KLayout DRC deck.
+
+## Fresh machine
+
+Two commands, run from the project's root:
+
+    make          # builds every view that exists so far (GDS and LEF under build/)
+    make test     # unit tests, then signoff run signoff/abwide.toml
+
+`make` creates a Python venv in `build/venv` with gdstk and pytest. The
+machine must provide `signoff`, Magic, Netgen, KLayout, ngspice and Icarus
+Verilog, and `PDK_ROOT` must hold the `ihp-sg13g2` kit. `.ci/run` installs the
+Debian and Python packages that it can and stops with a message when a tool is
+missing.
+
+## Sign-off
+
+`signoff` is a tool that the project needs: it runs the kit's DRC and LVS, the
+abutment, LEF and originality checks, and later the logic, Liberty and arc
+re-simulation, on what `make` has just built. We configure it in
+`signoff/abwide.toml`, and the specification's corners are in
+`signoff/abwide.limits.toml`. Its last line is the verdict, and only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which CI prints. That list also holds
+every cell, study figure and fault that is not built yet.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `abwide/rulegen.py` | writes `abwide/rules.py` from the kit's DRC deck and layer map (`make rules`) |
+| `abwide/template.py` | row height, site, rails, tracks, well edges |
+| `abwide/draw.py` | transistor strips, gate contacts and rails |
+| `abwide/cells/` | one generator per cell family |
+| `abwide/build.py` | writes `build/gds/NAME.gds` and `build/lef/NAME.lef` |
+| `cells/NAME.cdl` | hand-written schematics that LVS compares against |
+| `verilog/NAME.v` | Verilog models |
+| `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` (`make views` refreshes it) |
+| `benches/sizing/` | schematic sizing runs for the first keeper estimate |
+| `doc/` | template, design review, budget |
+| `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
+
+## Documents
+
+- `doc/template.rst`: the cell template and the rules that set it.
+- `doc/design_review.rst`: the findings of the plan's review and what covers them.
+- `doc/budget.rst`: the measured CI stage times.
