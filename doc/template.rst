@@ -133,11 +133,11 @@ Cell sizes
      - 3
      - 1.44
    * - abwide_tinv_x2
-     - 6
-     - 2.88
+     - 8
+     - 3.84
    * - abwide_dmux8_x1
-     - 23
-     - 11.04
+     - 24
+     - 11.52
    * - abwide_tap
      - 2
      - 0.96

@@ -6,6 +6,7 @@
 .include abwide_dmux8_x1.cdl
 .include abwide_inv_x1.cdl
 
+* tck is the 50 % point of the CK rise, and every other time counts from it
 .param vn=0
 .param tck=1n tedge=50p teval=2n
 .param tnoise={tck+100p} twidth=500p
@@ -49,6 +50,7 @@ xloadh zh yh vdd vss abwide_inv_x1
 .control
 set num_threads=1
 let half = vsupply/2
+* Y is judged from 200 ps after D0 falls, so that it has settled, to the start of the CK fall
 let hold_from = tdrop + 200p
 let hold_to = tck + teval - tedge/2
 let noise_to = tnoise + twidth
@@ -64,6 +66,7 @@ meas tran hold_rise when v(yh)=$&half rise=1
 meas tran hold_min min v(yh) from=$&hold_from to=$&hold_to
 meas tran hold_fall when v(yh)=$&half fall=1
 echo "RESULT vdd=$&vsupply"
+echo "RESULT tck=$&tck"
 echo "RESULT delay=$&delay"
 echo "RESULT hold_rise=$&hold_rise"
 echo "RESULT hold_min=$&hold_min"

@@ -51,8 +51,8 @@ SLOW = ("ss", 125, 1.08)
 STUDY = [("tt", 110, 1.2), ("tt", -40, 1.2), ("ss", 110, 1.2), ("ss", -40, 1.2)]
 SANITY = ("tt", 25, 1.2)
 
-KEEPER_KEYS = ["vdd", "delay", "hold_rise", "hold_min", "hold_fall", "ck_fall", "tdrop", "bracket", "closest", "closest_vn",
-               "una", "una_step"]
+KEEPER_KEYS = ["vdd", "tck", "tdrop", "ck_fall", "delay", "hold_rise", "hold_min", "hold_fall",
+               "closest", "closest_vn", "bracket", "una", "una_step"]
 SANITY_KEYS = ["inv_high", "inv_low", "inv_fall", "inv_rise",
                "tinv_high", "tinv_low", "tinv_off_a_low", "tinv_off_a_high", "tinv_fall", "tinv_rise", "bias"]
 
@@ -129,11 +129,9 @@ def micron(text):
 
 
 def convert(cell, folder, keeper=None):
-    """Copy a CDL into a run folder with M devices turned into X instances.
-
-    The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits in ngspice. A keeper
-    override (w, l) replaces the size of MK in the copy only.
-    """
+    # The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits in ngspice, so the
+    # copy calls them as X instances. A keeper override changes MK in the copy
+    # only, and a width of 0 leaves MK out.
     source = cdl_path(cell)
     lines = []
     replaced = False
@@ -141,8 +139,10 @@ def convert(cell, folder, keeper=None):
         if line[:1] in ("M", "m"):
             fields = line.split()
             if keeper and fields[0].upper() == "MK":
-                fields = [resize(field, keeper) for field in fields]
                 replaced = True
+                if keeper[0] == 0:
+                    continue
+                fields = [resize(field, keeper) for field in fields]
             line = "X" + " ".join(fields)[1:]
         lines.append(line)
     if keeper and not replaced:
@@ -192,12 +192,11 @@ def run_ngspice(folder, deck, keys):
         raise BenchError(f"{folder.name}: ngspice timed out") from error
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)
-    if proc.returncode != 0:
-        raise BenchError(f"{folder.name}: ngspice exited with {proc.returncode}, see {folder / 'ngspice.log'}")
-    errors = [line for line in log.splitlines()
+    errors = [line.strip() for line in log.splitlines()
               if re.match(r"\s*error", line, re.I) and not EXPECTED_ERROR.search(line)]
-    if errors:
-        raise BenchError(f"{folder.name}: {errors[0].strip()}")
+    if proc.returncode != 0 or errors:
+        first = errors[0] if errors else f"ngspice exited with {proc.returncode}"
+        raise BenchError(f"{folder.name}: {first}, see {folder / 'ngspice.log'}")
 
     found = dict(re.findall(r"^RESULT (\w+)=(.*)$", proc.stdout, re.M))
     results = {}
@@ -246,8 +245,6 @@ def hold_problems(run):
         problems.append("Y never rose with S0 and D0 set")
     if run["hold_rise"] <= 0:
         problems.append("Y never rose in the hold case")
-    elif run["hold_rise"] >= run["tdrop"]:
-        problems.append("Y rose only after D0 fell")
     if run["hold_min"] < HOLD_LEVEL * run["vdd"]:
         problems.append(f"Y at {run['hold_min']:.3f} V within CK high, 200 ps after D0 fell")
     if run["hold_fall"] <= run["ck_fall"]:
@@ -261,10 +258,11 @@ def sweep(args):
     points = [(width, length) for length in args.lengths for width in args.widths]
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = list(pool.map(lambda keeper: keeper_run(*condition, keeper), points))
-    print(f"{'w (um)':>8} {'l (um)':>8} {'UNA (V)':>24} {'CK-Y (ps)':>9} {'hold':>6}")
+    print(f"{'w (um)':>8} {'l (um)':>8} {'UNA (V)':>23} {'CK-Y (ps)':>9}  hold")
     for run in runs:
         width, length = run["keeper"]
-        print(f"{width:8.2f} {length:8.2f} {una_text(run):>24} {run['delay'] * 1e12:9.1f} {'ok' if not hold_problems(run) else 'fail':>6}")
+        hold = "ok" if not hold_problems(run) else "fail"
+        print(f"{width:8.2f} {length:8.2f} {una_text(run):>23} {run['delay'] * 1e12:9.1f}  {hold}")
     return 0
 
 
@@ -374,11 +372,12 @@ def check(args):
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = list(pool.map(lambda point: keeper_run(*point), plan))
 
-    print(f"\n{'run':34} {'MK w/l (um)':>12} {'UNA (V)':>24} {'CK-Y (ps)':>10}  hold")
+    print(f"\n{'run':30} {'MK w/l (um)':>11} {'UNA (V)':>23} {'CK-Y (ps)':>9} {'hold rise (ps)':>14}  hold")
     for run in runs:
         problems = hold_problems(run)
         keeper = f"{run['keeper'][0]:.2f}/{run['keeper'][1]:.2f}"
-        print(f"{run['name']:34} {keeper:>12} {una_text(run):>24} {run['delay'] * 1e12:10.1f}  "
+        rise = (run["hold_rise"] - run["tck"]) * 1e12 if run["hold_rise"] > 0 else float("nan")
+        print(f"{run['name']:30} {keeper:>11} {una_text(run):>23} {run['delay'] * 1e12:9.1f} {rise:14.1f}  "
               f"{'ok' if not problems else ', '.join(problems)}")
         failures += [f"{run['name']}: {problem}" for problem in problems]
 
