@@ -1,5 +1,6 @@
 * abwide_dmux8_x1 domino one-hot mux, 8 inputs
 *
+* The branch devices (0.6 um) and the foot (1.2 um) are the plan's sizes and were not swept.
 * MK, MNY and MPY are first estimates. The output inverter is 0.5/0.9 um so that it fits
 * the PMOS rows of the template. Schematic runs of benches/sizing/dmux8_keeper.sp in ngspice
 * (keeper.py check) with cornerMOSlv, noise on every input but S0, Y loaded by 5 fF and

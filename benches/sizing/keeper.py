@@ -2,6 +2,7 @@
 """Keeper sizing runs for abwide_dmux8_x1, with parse and sanity runs of the first cells."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -205,8 +206,11 @@ def run_ngspice(folder, deck, keys):
             raise BenchError(f"{folder.name}: no result {key}, see {folder / 'ngspice.log'}")
         try:
             results[key] = float(found[key])
-        except ValueError as error:
-            raise BenchError(f"{folder.name}: result {key}={found[key]!r} is not a number") from error
+        except ValueError:
+            results[key] = math.nan
+        # nan parses as a float and passes any < or <= limit test
+        if not math.isfinite(results[key]):
+            raise BenchError(f"{folder.name}: result {key}={found[key]!r} is not a number")
     return results, log
 
 

@@ -1,0 +1,270 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "sizing" / "dmux8_keeper.sp"
+
+spec = importlib.util.spec_from_file_location("keeper", ROOT / "benches" / "sizing" / "keeper.py")
+keeper = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(keeper)
+
+GOOD = dict(vdd=1.2, tck=1e-9, tdrop=1.2e-9, ck_fall=2.975e-9, delay=1.9e-10, hold_rise=1.19e-9,
+            hold_min=1.19, hold_fall=3.11e-9, closest=1.0, closest_vn=0.4, bracket=1, una=0.38, una_step=10)
+RESULTS = "".join(f"RESULT {key}={value}\n" for key, value in GOOD.items())
+
+SIZED = "tt_110c_1p20v"
+DOUBLED = "tt_110c_1p20v_2x"
+SLOW = "ss_125c_1p08v"
+STUDY = ["tt_m40c_1p20v", "ss_110c_1p20v", "ss_m40c_1p20v"]
+
+
+# full judge with made-up runs
+
+def judge(monkeypatch, capsys, changes):
+    def fake_run(corner, temp, vdd, size=None):
+        name = keeper.condition_name(corner, temp, vdd) + ("_2x" if size else "")
+        run = dict(GOOD, vdd=vdd, una=0.45 if size else GOOD["una"])
+        run.update(changes.get(name, {}))
+        run.update(name=name, corner=corner, temp=temp, keeper=size or (0.3, 0.13))
+        return run
+
+    monkeypatch.setattr(keeper, "parse_run", lambda cell: [])
+    monkeypatch.setattr(keeper, "sanity_run", lambda: (dict.fromkeys(keeper.SANITY_KEYS, 0.5), []))
+    monkeypatch.setattr(keeper, "read_keeper", lambda path: (0.3, 0.13))
+    monkeypatch.setattr(keeper, "keeper_run", fake_run)
+    code = keeper.check(None)
+    failures = [line for line in capsys.readouterr().out.splitlines() if line.startswith("FAIL")]
+    assert (code == 1) == bool(failures)
+    return failures
+
+
+def test_good_runs_pass(monkeypatch, capsys):
+    assert judge(monkeypatch, capsys, {}) == []
+
+
+@pytest.mark.parametrize("una, passes", [(0.3599, False), (0.36, True), (0.38, True), (0.40, True), (0.4001, False)])
+def test_una_window(monkeypatch, capsys, una, passes):
+    assert (judge(monkeypatch, capsys, {SIZED: {"una": una}}) == []) == passes
+
+
+@pytest.mark.parametrize("name", STUDY)
+@pytest.mark.parametrize("una, passes", [(0.3599, False), (0.36, True)])
+def test_study_corner_una(monkeypatch, capsys, name, una, passes):
+    failures = judge(monkeypatch, capsys, {name: {"una": una}})
+    assert (failures == []) == passes
+    assert all(name in line for line in failures)
+
+
+@pytest.mark.parametrize("doubled, passes", [(0.389, False), (0.391, True)])
+def test_doubled_keeper_split(monkeypatch, capsys, doubled, passes):
+    failures = judge(monkeypatch, capsys, {SIZED: {"una": 0.38}, DOUBLED: {"una": doubled}})
+    assert (failures == []) == passes
+
+
+@pytest.mark.parametrize("name, vdd", [(SIZED, 1.2), (SLOW, 1.08)])
+@pytest.mark.parametrize("offset, passes", [(-0.001, False), (0.001, True)])
+def test_hold_level(monkeypatch, capsys, name, vdd, offset, passes):
+    failures = judge(monkeypatch, capsys, {name: {"hold_min": 0.9 * vdd + offset}})
+    assert (failures == []) == passes
+    assert all(name in line for line in failures)
+
+
+@pytest.mark.parametrize("key", ["delay", "hold_rise"])
+def test_y_must_rise(key):
+    assert keeper.hold_problems(dict(GOOD, **{key: 0}))
+    assert not keeper.hold_problems(dict(GOOD, **{key: 1e-12}))
+
+
+def test_y_must_fall_after_ck():
+    ck_fall = GOOD["ck_fall"]
+    assert keeper.hold_problems(dict(GOOD, hold_fall=ck_fall - 1e-12))
+    assert keeper.hold_problems(dict(GOOD, hold_fall=ck_fall))
+    assert not keeper.hold_problems(dict(GOOD, hold_fall=ck_fall + 1e-12))
+
+
+@pytest.mark.parametrize("steps, passes", [(9, False), (10, True)])
+def test_bisection_steps(monkeypatch, tmp_path, steps, passes):
+    monkeypatch.setattr(keeper, "BUILD", tmp_path)
+    monkeypatch.setattr(keeper, "run_ngspice", lambda folder, deck, keys: (dict(GOOD, una_step=steps), ""))
+    if passes:
+        assert keeper.keeper_run(*keeper.SIZING)["una"] == GOOD["una"]
+    else:
+        with pytest.raises(keeper.BenchError, match="bisection"):
+            keeper.keeper_run(*keeper.SIZING)
+
+
+# order of picks
+
+def test_doubled_keeper_must_be_higher(monkeypatch, capsys):
+    assert judge(monkeypatch, capsys, {SIZED: {"una": 0.38}, DOUBLED: {"una": 0.40}}) == []
+    assert judge(monkeypatch, capsys, {SIZED: {"una": 0.40}, DOUBLED: {"una": 0.38}})
+
+
+def test_no_crossing_counts_as_highest(monkeypatch, capsys):
+    assert judge(monkeypatch, capsys, {SIZED: {"una": 0.38}, DOUBLED: {"bracket": 0, "una": -1}}) == []
+    assert judge(monkeypatch, capsys, {SIZED: {"bracket": 0, "una": -1}, DOUBLED: {"una": 0.38}})
+
+
+@pytest.mark.parametrize("low, high", [(STUDY[0], STUDY[1]), (STUDY[1], STUDY[0])])
+def test_low_study_corner_in_either_order(monkeypatch, capsys, low, high):
+    failures = judge(monkeypatch, capsys, {low: {"una": 0.35}, high: {"una": 0.39}})
+    assert any(low in line for line in failures)
+    assert not any(high in line for line in failures)
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("key", ["delay", "hold_rise", "hold_fall", "hold_min"])
+def test_failed_measure_fails_hold(key):
+    assert keeper.hold_problems(dict(GOOD, **{key: -1}))
+
+
+@pytest.mark.parametrize("changes", [{"una": -1}, {"bracket": 0, "una": -1}])
+def test_failed_una_fails_check(monkeypatch, capsys, changes):
+    assert judge(monkeypatch, capsys, {SIZED: changes})
+
+
+def fake_ngspice(monkeypatch, tmp_path, output, code=0):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "output").write_text(output)
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {tools / 'output'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_complete_output_parses(monkeypatch, tmp_path):
+    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS)
+    assert keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)[0] == GOOD
+
+
+@pytest.mark.parametrize("key", keeper.KEEPER_KEYS)
+def test_missing_result(monkeypatch, tmp_path, key):
+    output = re.sub(rf"^RESULT {key}=.*\n", "", RESULTS, flags=re.M)
+    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    with pytest.raises(keeper.BenchError, match=f"no result {key}"):
+        keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
+
+
+@pytest.mark.parametrize("line", ["RESULT delay=1.9e-10s", "RESULT delay=", "RESULT delay=nan", "RESULT delay 1.9e-10"])
+def test_garbled_result(monkeypatch, tmp_path, line):
+    output = re.sub(r"^RESULT delay=.*$", line, RESULTS, flags=re.M)
+    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    with pytest.raises(keeper.BenchError, match="delay"):
+        keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
+
+
+def test_nonzero_exit(monkeypatch, tmp_path):
+    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS, code=1)
+    with pytest.raises(keeper.BenchError, match="exited with 1"):
+        keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
+
+
+def test_unexpected_error_line(monkeypatch, tmp_path):
+    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS + "Error: measure  area_y  integ : out of interval\n")
+    with pytest.raises(keeper.BenchError, match="area_y"):
+        keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
+
+
+def test_missing_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(keeper.BenchError, match="ngspice not found"):
+        keeper.run_ngspice(tmp_path, "deck.sp", keeper.KEEPER_KEYS)
+
+
+def test_missing_cdl(monkeypatch, tmp_path):
+    monkeypatch.setattr(keeper, "CELLS", tmp_path)
+    with pytest.raises(keeper.BenchError, match="missing"):
+        keeper.convert("abwide_dmux8_x1", tmp_path)
+    assert keeper.main(["check"]) == 1
+
+
+def test_cdl_without_keeper():
+    with pytest.raises(keeper.BenchError, match="no keeper"):
+        keeper.read_keeper(keeper.cdl_path("abwide_inv_x1"))
+
+
+# delay measure against an RC step response
+
+def rc_run(tmp_path, driven):
+    measure = re.search(r"^meas tran delay .*$", DECK.read_text(), re.M).group(0)
+    folder = tmp_path / "rc"
+    folder.mkdir()
+    (folder / "rc.sp").write_text("\n".join([
+        "* delay measure on an RC step response",
+        ".param vdd=1.2",
+        ".csparam vsupply={vdd}",
+        "vck ck 0 pulse(0 {vdd} 1n 1p 1p 5n 10n)",
+        "r1 ck yd 1k" if driven else "r1 yd 0 1k",
+        "c1 yd 0 1p",
+        ".tran 1p 6n",
+        ".control",
+        "set num_threads=1",
+        "let half = vsupply/2",
+        "let delay = -1",
+        "run",
+        measure,
+        'echo "RESULT delay=$&delay"',
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    return keeper.run_ngspice(folder, "rc.sp", ["delay"])[0]["delay"]
+
+
+def test_rc_delay(tmp_path):
+    assert rc_run(tmp_path, True) == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.02)
+
+
+def test_delay_never_reached(tmp_path):
+    delay = rc_run(tmp_path, False)
+    assert delay == -1
+    assert keeper.hold_problems(dict(GOOD, delay=delay))
+
+
+# UNA scan of the deck on a stand-in cell
+
+def deck_run(tmp_path, gain):
+    # The stand-in drives Y with D0 times gain, so the area ratio in the noise
+    # window follows gain(Vn) apart from the pulse edges.
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    ports = " ".join(keeper.PORTS["abwide_dmux8_x1"])
+    (folder / "corner.inc").write_text(".temp 25\n.param vdd=1.2\n")
+    (folder / "abwide_dmux8_x1.cdl").write_text(f".subckt abwide_dmux8_x1 {ports}\nby Y VSS v = v(D0) * ({gain})\n.ends\n")
+    (folder / "abwide_inv_x1.cdl").write_text(".subckt abwide_inv_x1 Y A VDD VSS\nrload Y VSS 1meg\n.ends\n")
+    shutil.copy(DECK, folder)
+    return keeper.run_ngspice(folder, DECK.name, keeper.KEEPER_KEYS)[0]
+
+
+def bump(center):
+    return f"max(0, 1 - abs(v(D0) - {center})/0.1)"
+
+
+@pytest.mark.parametrize("small, large", [(0.3, 0.9), (0.9, 0.3)])
+def test_scan_keeps_closest_ratio(tmp_path, small, large):
+    results = deck_run(tmp_path, f"0.4 + 0.3*{bump(small)} + 0.5*{bump(large)}")
+    assert results["bracket"] == 0
+    assert results["closest_vn"] == pytest.approx(large)
+    assert results["closest"] == pytest.approx(0.9, abs=0.05)
+
+
+@pytest.mark.parametrize("gain, una", [
+    ("0.8 + 0.4*(v(D0) > 0.38)*(v(D0) < 0.62) + 0.4*(v(D0) > 1.0)", 0.38),
+    ("0.8 + 0.4*(v(D0) > 0.83)", 0.83),
+])
+def test_una_takes_first_crossing(tmp_path, gain, una):
+    results = deck_run(tmp_path, gain)
+    assert results["bracket"] == 1
+    assert results["una_step"] == 10
+    assert results["una"] == pytest.approx(una, abs=1e-3)
