@@ -16,9 +16,16 @@ GATE_LENGTH = R["Gat.a"]
 M1_WIDTH = R["M1.a"]
 M1_END = R["M1.c1"]
 
-# poly landing around a gate contact, and the Metal1 over it
+# poly landing around a gate contact, and the Metal1 over it; the pad length is
+# rounded up to 10 nm so that a centred pad keeps its edges on the 5 nm grid
 POLY_PAD = CONTACT + 2 * R["Cnt.d"]
 M1_PAD_LONG = snap(math.ceil(R["M1.d"] / M1_WIDTH / 0.01) * 0.01)
+
+# Metal1 of a contact column stops this far inside its Activ
+COLUMN_END = R["Cnt.c"] - M1_END
+
+# centre of a contact column to the centre of the next minimum gate
+TO_GATE = CONTACT / 2 + R["Cnt.f"] + GATE_LENGTH / 2
 
 
 @dataclass
@@ -57,9 +64,6 @@ class Cell:
         self.rect("Metal1.pin", *box, net=net)
         self.pins.setdefault(net, []).append(box)
         self.directions[net] = direction
-
-    def metal_of(self, net):
-        return [s.box for s in self.shapes if s.layer == "Metal1.drawing" and s.net == net]
 
     def to_gds(self):
         cell = gdstk.Cell(self.name)
@@ -112,7 +116,7 @@ class Strip:
     gates: list
 
 
-def strip(cell, items, left, bottom, width, pmos=False, contact_nets=None):
+def strip(cell, items, left, bottom, width):
     """Draw Activ, gates and contact columns from left to right.
 
     items holds ("c", net) for a contacted column and ("g", name) for a gate.
@@ -120,6 +124,7 @@ def strip(cell, items, left, bottom, width, pmos=False, contact_nets=None):
     length. Gates that follow each other share uncontacted diffusion.
     """
     top = bottom + width
+    ys = contact_row(bottom + R["Cnt.c"], top - R["Cnt.c"])
     x = left
     previous = None
     columns = {}
@@ -138,9 +143,8 @@ def strip(cell, items, left, bottom, width, pmos=False, contact_nets=None):
                 centre = snap(item[2])
             columns.setdefault(item[1], []).append(centre)
             x = centre + CONTACT / 2
-            for y in contact_row(bottom + R["Cnt.c"], top - R["Cnt.c"]):
+            for y in ys:
                 contact(cell, centre, y)
-            ys = contact_row(bottom + R["Cnt.c"], top - R["Cnt.c"])
             cell.metal(centre - M1_WIDTH / 2, ys[0] - CONTACT / 2 - M1_END,
                        centre + M1_WIDTH / 2, ys[-1] + CONTACT / 2 + M1_END, item[1])
         else:
@@ -169,11 +173,6 @@ def gate(cell, x, y0, y1, length=GATE_LENGTH):
     cell.rect("GatPoly.drawing", x - h, y0, x + h, y1)
 
 
-def gate_over(cell, x, strip_, down=0.0, up=0.0):
-    """Poly across a strip with the end caps, stretched further down or up."""
-    gate(cell, x, strip_.bottom - R["Gat.c"] - down, strip_.top + R["Gat.c"] + up)
-
-
 def poly_pad(cell, x, y):
     """Cont on a poly pad, for a Metal1 line drawn over it."""
     h = POLY_PAD / 2
@@ -187,16 +186,6 @@ def poly_contact(cell, x, y, net, horizontal=False):
     if horizontal:
         return cell.metal(x - M1_PAD_LONG / 2, y - M1_WIDTH / 2, x + M1_PAD_LONG / 2, y + M1_WIDTH / 2, net)
     return cell.metal(x - M1_WIDTH / 2, y - M1_PAD_LONG / 2, x + M1_WIDTH / 2, y + M1_PAD_LONG / 2, net)
-
-
-def landing(cell, x, y, net, low=None, high=None):
-    """Metal1 of at least the M1.d area over a contact at (x, y), stretched to low or high."""
-    half = M1_PAD_LONG / 2
-    y0 = y - half if low is None else min(low, y - CONTACT / 2 - M1_END)
-    y1 = y + half if high is None else max(high, y + CONTACT / 2 + M1_END)
-    if y1 - y0 < M1_PAD_LONG:
-        y1 = y0 + M1_PAD_LONG
-    return cell.metal(x - M1_WIDTH / 2, y0, x + M1_WIDTH / 2, y1, net)
 
 
 def column_to(cell, strip_, net, x, y):

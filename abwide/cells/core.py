@@ -1,8 +1,8 @@
 """Inverter, tap and fill cells of the abwide core."""
 
-from ..draw import Cell, M1_WIDTH, column_to, contact, contact_row, frame, gate_over, poly_contact, strip, to_rail
+from ..draw import COLUMN_END, M1_WIDTH, Cell, contact, contact_row, frame, gate, poly_contact, strip, to_rail
 from ..rules import RULES as R
-from ..template import NMOS_TOP, NTAP_BOTTOM, PMOS_BOTTOM, TIE_HEIGHT, VDD_Y, VSS_Y, hplace, snap, vplace
+from ..template import NMOS_TOP, PMOS_BOTTOM, TIE_HEIGHT, VDD_Y, VSS_Y, hplace, vplace
 
 
 def inv(name="abwide_inv_x1", nmos=0.72, pmos=1.08):
@@ -13,25 +13,20 @@ def inv(name="abwide_inv_x1", nmos=0.72, pmos=1.08):
     a_y = hplace(5)
     n_top = min(NMOS_TOP, a_y - R["Cnt.a"] / 2 - R["Cnt.e"])
     p_bottom = max(PMOS_BOTTOM, a_y + R["Cnt.a"] / 2 + R["Cnt.e"])
-    left = R["Act.b"] / 2 + 0.075
-    items = [("c", "VSS"), ("g", "A", vplace(1)), ("c", "Y", vplace(2) - 0.14)]
-    nstrip = strip(cell, items, left, n_top - nmos, nmos)
-    items = [("c", "VDD"), ("g", "A", vplace(1)), ("c", "Y", vplace(2) - 0.14)]
-    pstrip = strip(cell, items, left, p_bottom, pmos, pmos=True)
+    # the drain column leaves M1.b between the output bar and the A landing
+    left = R["Act.b"] / 2
+    y_x = vplace(1) + M1_WIDTH + R["M1.b"]
+    nstrip = strip(cell, [("c", "VSS"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, n_top - nmos, nmos)
+    pstrip = strip(cell, [("c", "VDD"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, p_bottom, pmos)
     to_rail(cell, nstrip, "VSS")
     to_rail(cell, pstrip, "VDD")
 
-    x = vplace(1)
-    gate_over(cell, x, nstrip, up=0.0)
-    gate_over(cell, x, pstrip)
-    cell.rect("GatPoly.drawing", x - R["Gat.a"] / 2, nstrip.top, x + R["Gat.a"] / 2, pstrip.bottom)
-    pad = poly_contact(cell, x, a_y, "A")
+    gate(cell, vplace(1), nstrip.bottom - R["Gat.c"], pstrip.top + R["Gat.c"])
+    pad = poly_contact(cell, vplace(1), a_y, "A")
     cell.pin("A", pad, "INPUT")
 
     # output bar joins both drains and reaches track 2
-    y_x = nstrip.columns["Y"][0]
-    bar = cell.metal(y_x - M1_WIDTH / 2, nstrip.bottom + R["Cnt.c"] - R["M1.c1"],
-                     vplace(2) + M1_WIDTH / 2, pstrip.top - R["Cnt.c"] + R["M1.c1"], "Y")
+    bar = cell.metal(y_x - M1_WIDTH / 2, nstrip.bottom + COLUMN_END, vplace(2) + M1_WIDTH / 2, pstrip.top - COLUMN_END, "Y")
     cell.pin("Y", bar, "OUTPUT")
     return cell
 

@@ -3,7 +3,7 @@
 import math
 
 from ..draw import (
-    CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, Cell, column_to, frame, gate, poly_contact,
+    COLUMN_END, TO_GATE, CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, Cell, column_to, frame, gate, poly_contact,
     poly_pad, strip, to_rail,
 )
 from ..rules import RULES as R
@@ -19,8 +19,6 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
     selects = [f"S{i}" for i in range(branches)]
     datas = [f"D{i}" for i in range(branches)]
     cell = Cell(name, sites=1, order=("Y", "CK", *selects, *datas))
-    column_end = R["Cnt.c"] - M1_END
-    to_gate = CONTACT / 2 + R["Cnt.f"] + GATE_LENGTH / 2
 
     # vertical plan, bottom up: F line, D landings, branch strip, S landings, DYN line, PMOS
     f_bottom = RAIL_WIDTH / 2 + R["M1.e"]
@@ -31,7 +29,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
     s_y = snap(n_top + R["Gat.c"] + R["Gat.b"] + POLY_PAD / 2)
     dyn_bottom = s_y + M1_PAD_LONG / 2 + R["M1.b"]
     dyn_y = dyn_bottom + M1_WIDTH / 2
-    p_bottom = snap(dyn_bottom + M1_WIDTH + R["M1.b"] + column_end)
+    p_bottom = snap(dyn_bottom + M1_WIDTH + R["M1.b"] + COLUMN_END)
     route_y = dyn_bottom - R["M1.b"] - M1_WIDTH / 2
     if n_top > NMOS_TOP or p_bottom + out_pmos > PMOS_TOP or p_bottom + precharge > PMOS_TOP:
         raise ValueError(f"{name}: strips do not fit the template")
@@ -44,7 +42,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
     pout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VDD")], left, p_bottom, out_pmos)
     gate(cell, inverter_x, nout.bottom - R["Gat.c"], pout.top + R["Gat.c"])
     poly_pad(cell, inverter_x, dyn_y)
-    y_bar = cell.metal(y_x - M1_WIDTH / 2, nout.bottom + column_end, y_x + M1_WIDTH / 2, pout.top - column_end, "Y")
+    y_bar = cell.metal(y_x - M1_WIDTH / 2, nout.bottom + COLUMN_END, y_x + M1_WIDTH / 2, pout.top - COLUMN_END, "Y")
 
     # keeper, gate from Y on the route under the DYN line
     keep_left = pout.right + R["Act.b"]
@@ -95,7 +93,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
 
     # foot and precharge share the CK gate at the right end
     foot_left = array.right + R["Act.b"]
-    ck_x = foot_left + R["Cnt.c"] + CONTACT / 2 + to_gate
+    ck_x = foot_left + R["Cnt.c"] + CONTACT / 2 + TO_GATE
     ck_x = vplace(math.ceil((ck_x - vplace(0)) / SITE_WIDTH - 1e-9))
     fstrip = strip(cell, [("c", "F"), ("g", "CK", ck_x), ("c", "VSS")], foot_left, NMOS_TOP - foot, foot)
     pstrip = strip(cell, [("c", "DYN"), ("g", "CK", ck_x), ("c", "VDD")], foot_left, p_bottom, precharge)

@@ -1,11 +1,11 @@
 """Tri-state inverter: PMOS A over PMOS ENB, NMOS EN over NMOS A, two fingers about Y, with its enable inverter."""
 
 from ..draw import (
-    CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, Cell, frame, gate, poly_contact, poly_pad,
-    strip, to_rail,
+    COLUMN_END, CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, TO_GATE, Cell, frame, gate,
+    poly_contact, poly_pad, strip, to_rail,
 )
 from ..rules import RULES as R
-from ..template import PMOS_BOTTOM, hplace, snap, vplace
+from ..template import GRID, PMOS_BOTTOM, RAIL_WIDTH, hplace, snap, vplace
 
 
 def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75, sites=8):
@@ -13,16 +13,17 @@ def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75,
     frame(cell)
 
     # vertical budget: A landing on track 1 under the NMOS, EN and ENB lines in the gap
-    a_y = hplace(1) - M1_WIDTH / 2 - 0.01
+    a_y = RAIL_WIDTH / 2 + R["M1.e"] + M1_WIDTH / 2
+    a_top = max(a_y + M1_WIDTH / 2, hplace(1) + GRID)
     n_bottom = snap(a_y + POLY_PAD / 2 + R["Gat.b"] + R["Gat.c"])
     n_top = n_bottom + nmos
-    en_y = snap(n_top + R["Cnt.e"] + CONTACT / 2 + 0.02)
+    line_clear = M1_WIDTH / 2 + R["M1.b"] - COLUMN_END
+    en_y = snap(n_top + max(R["Cnt.e"] + CONTACT / 2, line_clear))
     enb_y = snap(en_y + POLY_PAD + R["Gat.b"])
-    p_bottom = max(PMOS_BOTTOM, snap(enb_y + CONTACT / 2 + R["Cnt.e"] + 0.02))
-    column_end = R["Cnt.c"] - M1_END
+    p_bottom = max(PMOS_BOTTOM, snap(enb_y + max(R["Cnt.e"] + CONTACT / 2, line_clear)))
 
     # enable inverter on the left, its output ENB at the cell edge
-    left = R["Act.b"] / 2 + 0.075
+    left = R["Act.b"] / 2
     en_x = vplace(1)
     inverter = [("c", "ENB"), ("g", "EN", en_x), ("c", "INV")]
     ninv = strip(cell, [(k, "VSS" if n == "INV" else n, *rest) for k, n, *rest in inverter], left, n_top - inv_nmos, inv_nmos)
@@ -31,12 +32,11 @@ def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75,
     # stack strips; the output column stands clear of the enable landings
     stack_left = ninv.right + R["Act.b"]
     stack_x = stack_left + R["Cnt.c"] + CONTACT / 2
-    to_gate = CONTACT / 2 + R["Cnt.f"] + GATE_LENGTH / 2
-    a_x = snap(stack_x + to_gate)
+    a_x = snap(stack_x + TO_GATE)
     enable_x = snap(a_x + GATE_LENGTH + R["Gat.b"])
     landing_x = snap(a_x + GATE_LENGTH / 2 + R["Gat.b"] + POLY_PAD / 2)
     y_x = snap(landing_x + CONTACT / 2 + M1_END + R["M1.b"] + M1_WIDTH / 2)
-    mirror_x = snap(y_x + to_gate)
+    mirror_x = snap(y_x + TO_GATE)
     outer_x = snap(mirror_x + GATE_LENGTH + R["Gat.b"])
     stack = [("g", "A", a_x), ("g", "EN", enable_x), ("c", "Y", y_x), ("g", "EN", mirror_x), ("g", "A", outer_x)]
     nstack = strip(cell, [("c", "VSS"), *stack, ("c", "VSS")], stack_left, n_bottom, nmos)
@@ -62,7 +62,7 @@ def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75,
 
     # A landing under the NMOS stack reaches track 1
     poly_contact(cell, a_landing, a_y, "A", horizontal=True)
-    a_pin = cell.metal(a_landing - M1_PAD_LONG / 2, a_y - M1_WIDTH / 2, a_landing + M1_PAD_LONG / 2, hplace(1) + 0.01, "A")
+    a_pin = cell.metal(a_landing - M1_PAD_LONG / 2, a_y - M1_WIDTH / 2, a_landing + M1_PAD_LONG / 2, a_top, "A")
 
     # EN line from the inverter gate to the NMOS enable gate
     poly_pad(cell, en_x, en_y)
@@ -73,11 +73,11 @@ def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75,
     poly_pad(cell, landing_x, enb_y)
     enb_x = ninv.columns["ENB"][0]
     cell.metal(enb_x - M1_WIDTH / 2, enb_y - M1_WIDTH / 2, landing_x + CONTACT / 2 + M1_END, enb_y + M1_WIDTH / 2, "ENB")
-    cell.metal(enb_x - M1_WIDTH / 2, ninv.bottom + column_end, enb_x + M1_WIDTH / 2, pinv.top - column_end, "ENB")
+    cell.metal(enb_x - M1_WIDTH / 2, ninv.bottom + COLUMN_END, enb_x + M1_WIDTH / 2, pinv.top - COLUMN_END, "ENB")
 
     # output bar, widened onto a vertical track
     track = next(vplace(k) for k in range(sites) if vplace(k) >= y_x)
-    y_bar = cell.metal(y_x - M1_WIDTH / 2, nstack.bottom + column_end, track + M1_WIDTH / 2, pstack.top - column_end, "Y")
+    y_bar = cell.metal(y_x - M1_WIDTH / 2, nstack.bottom + COLUMN_END, track + M1_WIDTH / 2, pstack.top - COLUMN_END, "Y")
 
     cell.pin("Y", y_bar, "OUTPUT")
     cell.pin("A", a_pin, "INPUT")
