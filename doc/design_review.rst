@@ -95,8 +95,12 @@ passes.
      - Medium
      - The noise comes from ideal sources at the cell pins. The driver chain
        serves delay and energy only.
-     - Not covered yet. The dmux8 UNA at tt, 110 C from ideal sources with a
-       1x and a 2x keeper, which must differ, is ``open/study/una``.
+     - Not covered yet. The schematic sizing run in ``benches/sizing`` drives
+       the pins from ideal sources, but with MK at 0.30/0.48 um and at twice
+       that width neither found a crossing up to VDD at tt, 110 C, so UNA did
+       not tell the two keepers apart (CK to Y did, 186 against 221 ps). The
+       extracted dmux8 UNA with a 1x and a 2x keeper, which must differ, is
+       ``open/study/una``.
    * - F6. The delay leaves out the split cell's clock path
      - With static inputs set during precharge, T1 has been pulled to 0 V
        through the on branch. When CK rises, the clock inverter, the header
