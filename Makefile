@@ -6,7 +6,6 @@ PY := $(VENV)/bin/python
 STAGE := scripts/stage
 SIGNOFF ?= signoff
 
-CELLS := abwide_inv_x1 abwide_tap abwide_fill_x1 abwide_fill_x2 abwide_fill_x4 abwide_tinv_x2 abwide_dmux8_x1
 SOURCES := $(wildcard abwide/*.py abwide/cells/*.py)
 
 .PHONY: all venv cells views rules test unit signoff clean
@@ -23,7 +22,7 @@ $(VENV)/.installed: pyproject.toml
 cells: build/.cells
 
 build/.cells: $(SOURCES) | $(VENV)/.installed
-	@$(STAGE) views $(PY) -m abwide.build $(CELLS)
+	@$(STAGE) views $(PY) -m abwide.build
 	touch $@
 
 # copy the rebuilt LEF into lef/, which signoff compares with build/lef
