@@ -81,6 +81,13 @@ def test_y_must_rise(key):
     assert not keeper.hold_problems(dict(GOOD, **{key: 1e-12}))
 
 
+def test_y_must_rise_before_d0_falls():
+    tdrop = GOOD["tdrop"]
+    assert keeper.hold_problems(dict(GOOD, hold_rise=tdrop))
+    assert keeper.hold_problems(dict(GOOD, hold_rise=tdrop + 1e-12))
+    assert not keeper.hold_problems(dict(GOOD, hold_rise=tdrop - 1e-12))
+
+
 def test_y_must_fall_after_ck():
     ck_fall = GOOD["ck_fall"]
     assert keeper.hold_problems(dict(GOOD, hold_fall=ck_fall - 1e-12))

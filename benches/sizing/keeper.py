@@ -249,6 +249,8 @@ def hold_problems(run):
         problems.append("Y never rose with S0 and D0 set")
     if run["hold_rise"] <= 0:
         problems.append("Y never rose in the hold case")
+    elif run["hold_rise"] >= run["tdrop"]:
+        problems.append("Y rose only after D0 fell")
     if run["hold_min"] < HOLD_LEVEL * run["vdd"]:
         problems.append(f"Y at {run['hold_min']:.3f} V within CK high, 200 ps after D0 fell")
     if run["hold_fall"] <= run["ck_fall"]:
