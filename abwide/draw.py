@@ -24,6 +24,9 @@ M1_PAD_LONG = snap(math.ceil(R["M1.d"] / M1_WIDTH / 0.01) * 0.01)
 # Metal1 of a contact column stops this far inside its Activ
 COLUMN_END = R["Cnt.c"] - M1_END
 
+# Activ edge to the centre of the contact column beside it
+EDGE_TO_COLUMN = R["Cnt.c"] + CONTACT / 2
+
 # centre of a contact column to the centre of the next minimum gate
 TO_GATE = CONTACT / 2 + R["Cnt.f"] + GATE_LENGTH / 2
 

@@ -3,8 +3,8 @@
 import math
 
 from ..draw import (
-    COLUMN_END, TO_GATE, CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, Cell, column_to, frame, gate, poly_contact,
-    poly_pad, strip, to_rail,
+    COLUMN_END, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, TO_GATE, Cell,
+    column_to, frame, gate, poly_contact, poly_pad, strip, to_rail,
 )
 from ..rules import RULES as R
 from ..template import NMOS_TOP, PMOS_TOP, RAIL_WIDTH, SITE_WIDTH, snap, vplace
@@ -36,7 +36,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
 
     # output inverter, Y at the left edge
     left = R["Act.b"] / 2
-    y_x = left + R["Cnt.c"] + CONTACT / 2
+    y_x = left + EDGE_TO_COLUMN
     inverter_x = snap(y_x + M1_WIDTH / 2 + R["M1.b"] + CONTACT / 2 + M1_END)
     nout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VSS")], left, NMOS_TOP - out_nmos, out_nmos)
     pout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VDD")], left, p_bottom, out_pmos)
@@ -53,7 +53,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
     cell.metal(y_x - M1_WIDTH / 2, route_y - M1_WIDTH / 2, keeper_x + CONTACT / 2 + M1_END, route_y + M1_WIDTH / 2, "Y")
 
     # branch array: F, D, S, DYN, S, D, F per pair
-    x0 = max(nout.right + R["Act.b"] + R["Cnt.c"] + CONTACT / 2,
+    x0 = max(nout.right + R["Act.b"] + EDGE_TO_COLUMN,
              keeper_x + POLY_PAD / 2 + R["Gat.b"] + POLY_PAD / 2 - SITE_WIDTH)
     x0 = vplace(math.ceil((x0 - vplace(0)) / SITE_WIDTH - 1e-9))
     # D and S gates straddle the landing track so that one pad reaches each
@@ -72,7 +72,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
             ("g", f"D{high}", base + PAIR_PITCH - d_offset),
         ]
     items.append(("c", "F", x0 + branches // 2 * PAIR_PITCH))
-    array = strip(cell, items, x0 - R["Cnt.c"] - CONTACT / 2, n_bottom, branch)
+    array = strip(cell, items, x0 - EDGE_TO_COLUMN, n_bottom, branch)
 
     for net, centre, _ in array.gates:
         pair_base = x0 + math.floor((centre - x0) / PAIR_PITCH) * PAIR_PITCH
@@ -93,7 +93,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
 
     # foot and precharge share the CK gate at the right end
     foot_left = array.right + R["Act.b"]
-    ck_x = foot_left + R["Cnt.c"] + CONTACT / 2 + TO_GATE
+    ck_x = foot_left + EDGE_TO_COLUMN + TO_GATE
     ck_x = vplace(math.ceil((ck_x - vplace(0)) / SITE_WIDTH - 1e-9))
     fstrip = strip(cell, [("c", "F"), ("g", "CK", ck_x), ("c", "VSS")], foot_left, NMOS_TOP - foot, foot)
     pstrip = strip(cell, [("c", "DYN"), ("g", "CK", ck_x), ("c", "VDD")], foot_left, p_bottom, precharge)

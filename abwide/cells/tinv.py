@@ -1,8 +1,8 @@
 """Tri-state inverter: PMOS A over PMOS ENB, NMOS EN over NMOS A, two fingers about Y, with its enable inverter."""
 
 from ..draw import (
-    COLUMN_END, CONTACT, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, TO_GATE, Cell, frame, gate,
-    poly_contact, poly_pad, strip, to_rail,
+    COLUMN_END, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, TO_GATE, Cell,
+    frame, gate, poly_contact, poly_pad, strip, to_rail,
 )
 from ..rules import RULES as R
 from ..template import GRID, PMOS_BOTTOM, RAIL_WIDTH, hplace, snap, vplace
@@ -31,7 +31,7 @@ def tinv(name="abwide_tinv_x2", nmos=1.0, pmos=1.4, inv_nmos=0.5, inv_pmos=0.75,
 
     # stack strips; the output column stands clear of the enable landings
     stack_left = ninv.right + R["Act.b"]
-    stack_x = stack_left + R["Cnt.c"] + CONTACT / 2
+    stack_x = stack_left + EDGE_TO_COLUMN
     a_x = snap(stack_x + TO_GATE)
     enable_x = snap(a_x + GATE_LENGTH + R["Gat.b"])
     landing_x = snap(a_x + GATE_LENGTH / 2 + R["Gat.b"] + POLY_PAD / 2)
