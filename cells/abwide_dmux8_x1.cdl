@@ -2,22 +2,40 @@
 *
 * The branch devices (0.6 um) and the foot (1.2 um) are the plan's sizes and were not swept.
 * MK, MNY and MPY are first estimates. The output inverter is 0.5/0.9 um so that it fits
-* the PMOS rows of the template. Schematic runs of benches/sizing/dmux8_keeper.sp in ngspice
-* (keeper.py check) with cornerMOSlv, noise on every input but S0, Y loaded by 5 fF and
-* abwide_inv_x1, gave these figures for MK at 0.30/0.48 um.
+* the PMOS rows of the template. The figures below are from schematic runs in ngspice
+* (keeper.py check) with cornerMOSlv and Y loaded by 5 fF and abwide_inv_x1. No extracted
+* netlist has been simulated yet.
 *
-* condition           MK w/l (um)   UNA (V)       CK to Y (ps)   D0 falls 200 ps after CK
-* tt, 1.20 V, 110 C   0.30/0.48     no crossing   186.3          Y stays high
-* tt, 1.20 V, 110 C   0.60/0.48     no crossing   221.1          Y stays high
-* tt, 1.20 V, -40 C   0.30/0.48     no crossing   181.1          Y stays high
-* ss, 1.20 V, 110 C   0.30/0.48     no crossing   226.9          Y stays high
-* ss, 1.20 V, -40 C   0.30/0.48     no crossing   218.5          Y stays high
-* ss, 1.08 V, 125 C   0.30/0.48     no crossing   291.1          Y only reaches 0.47 V
+* Keeper sizing, benches/sizing/dmux8_keeper.sp. The noise pulse (50 ps edges, 400 ps top,
+* starting 100 ps after CK rises) drives every input but S0. UNA is the lowest amplitude at
+* which the average of Y from the pulse start to the CK fall exceeds the pulse average, or
+* Y is still above VDD/2 when CK falls. In the hold case D0 falls 200 ps after CK rises, and
+* Y must cross VDD/2 before that and stay above 0.9 VDD until CK falls.
 *
-* No crossing means that the average of Y stays below that of the pulse for every noise
-* amplitude up to VDD. The 0.36 to 0.40 V window is not reached: without MK the cell gave
-* 0.700 V with a 0.6/1.2 um output inverter. At ss, 1.08 V, 125 C the data falls before DYN
-* has discharged, so the hold time of the data pins is longer than 200 ps there.
+* condition           MK w/l (um)   UNA (V)   CK to Y (ps)   hold
+* tt, 1.20 V, 110 C   0.30/0.48     0.545     186.3          ok
+* tt, 1.20 V, 110 C   0.60/0.48     0.591     221.1          Y crosses VDD/2 at 223.2 ps
+* tt, 1.20 V, 110 C   none          0.488     158.4          ok
+* tt, 1.20 V, -40 C   0.30/0.48     0.640     181.1          ok
+* ss, 1.20 V, 110 C   0.30/0.48     0.613     226.9          Y crosses VDD/2 at 229.7 ps
+* ss, 1.20 V, -40 C   0.30/0.48     0.701     218.5          Y crosses VDD/2 at 220.7 ps
+* ss, 1.08 V, 125 C   0.30/0.48     0.597     291.1          Y crosses VDD/2 at 472.5 ps, 0.470 V at 400 ps
+*
+* Charge sharing, benches/sizing/dmux8_share.sp. Branches 0 to 6 are read in turn with
+* data 0, which leaves X0 to X6 charged. In the next cycle S7 is high with D7 low, and D0
+* to D6 rise together 200 ps after CK. Y must stay below 0.1 VDD.
+*
+* condition           lowest X before D rises   DYN droop (mV)   Y peak (mV)
+* tt, 1.20 V, 110 C   0.477 V (X1)              0.4              3.1
+* ss, 1.08 V, 125 C   0.411 V (X1)              0.3              3.4
+*
+* The UNA and hold limits are missed. UNA at tt, 1.20 V, 110 C is 0.545 V, which is 0.145 V
+* above the 0.36 to 0.40 V window. The cell without MK already gives 0.488 V, so no keeper
+* size reaches the window with the present branches and output inverter. Y crosses VDD/2
+* after D0 falls, 29.7 ps late at ss, 1.20 V, 110 C, 20.7 ps late at ss, 1.20 V, -40 C and
+* 23.2 ps late with the 0.60 um keeper. At ss, 1.08 V, 125 C it is 272.5 ps late, and Y is
+* at 0.470 V 400 ps after CK, 0.502 V below 0.9 VDD. The charge sharing case passes at both
+* conditions, with DYN drooping by under 1 mV.
 *
 .SUBCKT abwide_dmux8_x1 Y CK S0 S1 S2 S3 S4 S5 S6 S7 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS
 *.PININFO CK:I D0:I D1:I D2:I D3:I D4:I D5:I D6:I D7:I S0:I S1:I S2:I S3:I S4:I S5:I S6:I S7:I Y:O VDD:B VSS:B

@@ -50,9 +50,9 @@ xloadh zh yh vdd vss abwide_inv_x1
 .control
 set num_threads=1
 let half = vsupply/2
+let ck_fall = tck + teval - tedge/2
 * Y is judged from 200 ps after D0 falls, so that it has settled, to the start of the CK fall
 let hold_from = tdrop + 200p
-let hold_to = tck + teval - tedge/2
 let noise_to = tnoise + twidth
 
 * delay and hold
@@ -63,7 +63,7 @@ let hold_fall = -1
 run
 meas tran delay trig v(ck) val=$&half rise=1 targ v(yd) val=$&half rise=1
 meas tran hold_rise when v(yh)=$&half rise=1
-meas tran hold_min min v(yh) from=$&hold_from to=$&hold_to
+meas tran hold_min min v(yh) from=$&hold_from to=$&ck_fall
 meas tran hold_fall when v(yh)=$&half fall=1
 echo "RESULT vdd=$&vsupply"
 echo "RESULT tck=$&tck"
@@ -71,14 +71,21 @@ echo "RESULT delay=$&delay"
 echo "RESULT hold_rise=$&hold_rise"
 echo "RESULT hold_min=$&hold_min"
 echo "RESULT hold_fall=$&hold_fall"
-echo "RESULT ck_fall=$&hold_to"
+echo "RESULT ck_fall=$&ck_fall"
 echo "RESULT tdrop=$&tdrop"
 destroy all
 
-* UNA bracket
-* Y lags the pulse, so at large Vn its area in the window drops below the
-* pulse area again. We scan up in 50 mV steps to the first Vn where Y wins
-* and bisect below it, so the search stays on the first crossing.
+* UNA windows
+* The pulse average is taken over the pulse itself and the Y average from the
+* pulse start to the start of the CK fall. A slow cell whose Y rises late and
+* stays high until CK falls must not score as robust, so Y above VDD/2 when CK
+* falls also counts as Y winning, whatever the averages say.
+let span_n = twidth
+let span_y = ck_fall - tnoise
+
+* UNA scan
+* We scan up in 50 mV steps to the first Vn where Y wins and bisect below
+* it, so the search stays on the first crossing.
 set lo = 0
 set hi = 0
 set closest = 0
@@ -92,15 +99,20 @@ while k <= scan_count
   alterparam vn=$vn
   reset
   run
-  meas tran area_y integ v(yn) from=$&tnoise to=$&noise_to
+  meas tran area_y integ v(yn) from=$&tnoise to=$&ck_fall
   meas tran area_n integ v(noise) from=$&tnoise to=$&noise_to
-  echo "SCAN vn=$vn area_y=$&area_y area_n=$&area_n"
-  let ratio = area_y/area_n
+  meas tran y_end find v(yn) at=$&ck_fall
+  let mean_y = area_y/span_y
+  let mean_n = area_n/span_n
+  echo "SCAN vn=$vn mean_y=$&mean_y mean_n=$&mean_n y_end=$&y_end"
+  let ratio = mean_y/mean_n
   if ratio > $closest
     set closest = "$&ratio"
     set closest_vn = $vn
   end
-  if area_y > area_n
+  * gt rather than >, which a let line takes as an output redirect
+  let wins = (mean_y gt mean_n) + (y_end gt half)
+  if wins > 0
     set hi = $vn
     destroy all
     break
@@ -121,16 +133,20 @@ if $hi = 0
 end
 echo "RESULT bracket=1"
 let step = 0
-while step < 10
+while step < 8
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vn=$mid
   reset
   run
-  meas tran area_y integ v(yn) from=$&tnoise to=$&noise_to
+  meas tran area_y integ v(yn) from=$&tnoise to=$&ck_fall
   meas tran area_n integ v(noise) from=$&tnoise to=$&noise_to
-  echo "STEP vn=$mid area_y=$&area_y area_n=$&area_n"
-  if area_y > area_n
+  meas tran y_end find v(yn) at=$&ck_fall
+  let mean_y = area_y/span_y
+  let mean_n = area_n/span_n
+  echo "STEP vn=$mid mean_y=$&mean_y mean_n=$&mean_n y_end=$&y_end"
+  let wins = (mean_y gt mean_n) + (y_end gt half)
+  if wins > 0
     set hi = $mid
   else
     set lo = $mid

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Keeper sizing runs for abwide_dmux8_x1, with parse and sanity runs of the first cells."""
+"""Keeper sizing and charge sharing runs for abwide_dmux8_x1, with parse and sanity runs of the first cells."""
 
 import argparse
 import math
@@ -45,15 +45,20 @@ UNA_MIN = 0.36
 UNA_MAX = 0.40
 UNA_SPLIT = 0.01
 HOLD_LEVEL = 0.9
+SHARE_LEVEL = 0.1
 LEVEL_MARGIN = 0.05
+BISECTION_STEPS = 8
 
 SIZING = ("tt", 110, 1.2)
 SLOW = ("ss", 125, 1.08)
 STUDY = [("tt", 110, 1.2), ("tt", -40, 1.2), ("ss", 110, 1.2), ("ss", -40, 1.2)]
 SANITY = ("tt", 25, 1.2)
+SHARE = [SIZING, SLOW]
 
 KEEPER_KEYS = ["vdd", "tck", "tdrop", "ck_fall", "delay", "hold_rise", "hold_min", "hold_fall",
                "closest", "closest_vn", "bracket", "una", "una_step"]
+MIDDLES = [f"x{i}" for i in range(7)]
+SHARE_KEYS = ["vdd", "y_peak", "dyn_min", *MIDDLES]
 SANITY_KEYS = ["inv_high", "inv_low", "inv_fall", "inv_rise",
                "tinv_high", "tinv_low", "tinv_off_a_low", "tinv_off_a_high", "tinv_fall", "tinv_rise", "bias"]
 
@@ -226,14 +231,19 @@ def keeper_run(corner, temp, vdd, keeper=None):
     convert("abwide_inv_x1", folder)
     shutil.copy(BENCH / "dmux8_keeper.sp", folder)
     results, _ = run_ngspice(folder, "dmux8_keeper.sp", KEEPER_KEYS)
-    if results["bracket"] == 1 and results["una_step"] < 10:
-        raise BenchError(f"{name}: bisection stopped after {results['una_step']:g} steps")
+    if results["bracket"] == 1 and results["una_step"] != BISECTION_STEPS:
+        raise BenchError(f"{name}: bisection took {results['una_step']:g} steps, not {BISECTION_STEPS}")
     results.update(name=name, corner=corner, temp=temp, keeper=keeper or read_keeper(cdl_path("abwide_dmux8_x1")))
     return results
 
 
+def keeper_text(keeper):
+    width, length = keeper
+    return "none" if width == 0 else f"{width:.2f}/{length:.2f}"
+
+
 def una_value(run):
-    # no crossing up to VDD means Y never matches the pulse average
+    # no crossing means Y never wins for any pulse up to VDD
     return run["una"] if run["bracket"] == 1 else float("inf")
 
 
@@ -256,6 +266,31 @@ def hold_problems(run):
     if run["hold_fall"] <= run["ck_fall"]:
         problems.append("Y fell before CK fell")
     return problems
+
+
+# charge sharing runs
+
+def share_run(corner, temp, vdd):
+    name = "share_" + condition_name(corner, temp, vdd)
+    folder = fresh_folder(name)
+    write_corner(folder, corner, temp, vdd)
+    convert("abwide_dmux8_x1", folder)
+    convert("abwide_inv_x1", folder)
+    shutil.copy(BENCH / "dmux8_share.sp", folder)
+    results, _ = run_ngspice(folder, "dmux8_share.sp", SHARE_KEYS)
+    results.update(name=name, corner=corner, temp=temp)
+    return results
+
+
+def lowest_middle(run):
+    node = min(MIDDLES, key=lambda name: run[name])
+    return node.upper(), run[node]
+
+
+def share_problems(run):
+    if run["y_peak"] >= SHARE_LEVEL * run["vdd"]:
+        return [f"Y peaks at {run['y_peak']:.3f} V when D0 to D6 rise"]
+    return []
 
 
 def sweep(args):
@@ -373,28 +408,41 @@ def check(args):
     failures += [f"sanity: {problem}" for problem in problems]
 
     width, length = read_keeper(cdl_path("abwide_dmux8_x1"))
-    plan = [(*SIZING, None), (*SIZING, (2 * width, length)), (*SLOW, None)]
+    plan = [(*SIZING, None), (*SIZING, (2 * width, length)), (*SIZING, (0, length)), (*SLOW, None)]
     plan += [(*condition, None) for condition in STUDY if condition != SIZING]
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda point: keeper_run(*point), plan))
+        keeper_jobs = [pool.submit(keeper_run, *point) for point in plan]
+        share_jobs = [pool.submit(share_run, *condition) for condition in SHARE]
+        runs = [job.result() for job in keeper_jobs]
+        shares = [job.result() for job in share_jobs]
 
     print(f"\n{'run':30} {'MK w/l (um)':>11} {'UNA (V)':>23} {'CK-Y (ps)':>9} {'hold rise (ps)':>14}  hold")
     for run in runs:
         problems = hold_problems(run)
-        keeper = f"{run['keeper'][0]:.2f}/{run['keeper'][1]:.2f}"
+        keeper = keeper_text(run["keeper"])
         rise = (run["hold_rise"] - run["tck"]) * 1e12 if run["hold_rise"] > 0 else float("nan")
         print(f"{run['name']:30} {keeper:>11} {una_text(run):>23} {run['delay'] * 1e12:9.1f} {rise:14.1f}  "
               f"{'ok' if not problems else ', '.join(problems)}")
         failures += [f"{run['name']}: {problem}" for problem in problems]
 
-    sized, doubled = runs[0], runs[1]
+    sized, doubled, bare = runs[:3]
     if not UNA_MIN <= una_value(sized) <= UNA_MAX:
         failures.append(f"UNA {una_text(sized)} V at {sized['name']} is outside {UNA_MIN} to {UNA_MAX} V")
     if sized["bracket"] != 1 or una_value(doubled) - una_value(sized) < UNA_SPLIT:
         failures.append(f"UNA with 2x keeper width ({una_text(doubled)} V) is not above {una_text(sized)} V")
+    if not una_value(bare) < una_value(sized):
+        failures.append(f"UNA without keeper ({una_text(bare)} V) is not below {una_text(sized)} V")
     for run, point in zip(runs, plan):
         if point[3] is None and point[:3] in STUDY and una_value(run) < UNA_MIN:
             failures.append(f"UNA {run['una']:.3f} V at {run['name']} is below {UNA_MIN} V")
+
+    print(f"\n{'run':30} {'DYN droop (mV)':>14} {'Y peak (mV)':>11} {'lowest X (V)':>14}  charge sharing")
+    for run in shares:
+        problems = share_problems(run)
+        node, level = lowest_middle(run)
+        print(f"{run['name']:30} {(run['vdd'] - run['dyn_min']) * 1e3:14.1f} {run['y_peak'] * 1e3:11.1f} "
+              f"{f'{level:.3f} ({node})':>14}  {'ok' if not problems else ', '.join(problems)}")
+        failures += [f"{run['name']}: {problem}" for problem in problems]
 
     for failure in failures:
         print(f"FAIL {failure}")
@@ -405,7 +453,7 @@ def check(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("check", help="parse, sanity and keeper runs of the CDL as written")
+    commands.add_parser("check", help="parse, sanity, keeper and charge sharing runs of the CDL as written")
     explore = commands.add_parser("sweep", help="keeper runs for MK sizes other than the CDL's")
     explore.add_argument("--condition", default=",".join(str(item) for item in SIZING),
                          help="corner,temperature,vdd (default %(default)s)")
