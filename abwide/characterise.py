@@ -1,0 +1,595 @@
+"""Liberty for the abwide cells from our own ngspice runs on the netlists that signoff extract writes."""
+
+import argparse
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import liberty, ngspice, timing
+from .ngspice import Corner, SimulationError
+from .stimulus import (
+    EVALUATE, START, Block, constant, edge_points, level, ramp, settle,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "abwide.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef"
+RUNS = ROOT / "build" / "characterise"
+OUT = ROOT / "build" / "lib"
+WORKERS = 2
+
+# side states carried from the screening point into the full table
+KEPT_STATES = 1
+
+# domino constraints: clock edges, the output load and the search
+CLOCK_RISE = 0.4e-9
+SETTLE_AFTER = 0.15e-9
+CONSTRAINT_LOAD = timing.LOADS_DOMINO[1]
+SEARCH_STEPS = 8
+GUARD = 2e-12
+HIGH = 0.9
+LOW = 0.1
+
+# disable delay ends when the current into the held output falls to this share
+RELEASED = 0.1
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# configuration
+
+def read_config(path=CONFIG):
+    """Corners, cells and their precharge and legal settings, from the sign-off configuration."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}")
+    data = tomllib.loads(path.read_text())
+    include = data.get("include")
+    if include:
+        included = ROOT / include
+        if not included.is_file():
+            raise CharacteriseError(f"missing {included}")
+        extra = tomllib.loads(included.read_text())
+        for key, value in extra.items():
+            data.setdefault(key, value)
+    corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+               for entry in data.get("corner", [])]
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    settings = {entry["name"]: entry for entry in data.get("cell", [])}
+    cells = {}
+    for name in data.get("library", {}).get("cells", []):
+        if name not in timing.CELLS:
+            continue
+        entry = settings.get(name, {})
+        cells[name] = timing.Library(timing.CELLS[name], clock_of(entry.get("precharge", "")),
+                                     entry.get("legal", ""))
+    return corners, cells
+
+
+def clock_of(precharge):
+    if not precharge:
+        return ""
+    match = re.fullmatch(r"\s*!\s*(\w+)\s*", precharge)
+    if not match:
+        raise CharacteriseError(f"precharge {precharge!r} is not of the form !CLOCK")
+    return match.group(1)
+
+
+def area(cell):
+    path = LEF / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# one cell at one corner
+
+class CellCorner:
+    def __init__(self, library, corner, netlist=None, runs=RUNS):
+        self.library = library
+        self.cell = library.cell
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.netlist = Path(netlist or EXTRACTED / f"{self.cell.name}.spice")
+        self.ports = ngspice.subckt_ports(self.netlist, self.cell.name)
+        missing = set(self.cell.inputs) | set(self.cell.outputs)
+        missing -= set(self.ports)
+        if missing:
+            raise CharacteriseError(f"{self.netlist}: no port {' '.join(sorted(missing))}")
+        self.folder = Path(runs) / corner.name / self.cell.name
+
+    def _precharged(self, pin):
+        return bool(self.library.clock) and pin != self.library.clock
+
+    def slews_for(self, pin):
+        return timing.SLEWS_DOMINO if self._precharged(pin) else timing.SLEWS
+
+    def loads_for(self, pin):
+        return timing.LOADS_DOMINO if self._precharged(pin) else self.cell.loads
+
+    def deck(self, name, blocks, driven=(), extra=()):
+        title = f"{self.cell.name} {name}, {self.corner.name}"
+        lines = ngspice.header(title, self.corner, self.netlist, self.cell.name, self.ports,
+                               self.cell.inputs, self.cell.outputs, driven)
+        lines += list(extra)
+        lines += [".control", "set num_threads=1", *(block.text() for block in blocks), "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, blocks, driven=(), extra=()):
+        return ngspice.run(self.folder / name, self.deck(name, blocks, driven, extra))
+
+    # stimulus
+
+    def _inputs(self, block, state, related=None, points=None):
+        """Drive every input: the side state as constants, the related pin with its edge."""
+        for pin in self.cell.inputs:
+            if pin == related:
+                block.waveform(pin, points)
+            else:
+                block.waveform(pin, constant(state[pin], self.vdd))
+
+    def _start(self, state, related):
+        """When the related edge starts: a precharge cell evaluates first if its clock is high."""
+        clock = self.library.clock
+        if clock and related != clock and state.get(clock):
+            return EVALUATE
+        return START
+
+    def _clock_edge(self, block, state, related):
+        clock = self.library.clock
+        if clock and related != clock and state.get(clock):
+            block.waveform(clock, edge_points(START, timing.SLEWS_DOMINO[0] * 1e-9, True, self.vdd))
+
+    def arc_block(self, tag, arc, edge, state, slew, load):
+        """One transient of an arc at a slew in ns and a load in pF."""
+        slew *= 1e-9
+        block = Block(tag, self.vdd)
+        rising_input = input_rises(arc, edge)
+        start = self._start(state, arc.related)
+        points = edge_points(start, slew, rising_input, self.vdd)
+        settling = settle(load, max(self.loads_for(arc.related)))
+        if arc.related == self.library.clock and not rising_input:
+            # The clock falls only after an evaluation, so the middle nodes hold what
+            # a real cycle leaves on them and not the levels of a DC solution.
+            rise = START + ramp(timing.SLEWS_DOMINO[0] * 1e-9)
+            start = rise + settling
+            points = [(0.0, 0.0), (START, 0.0), (rise, self.vdd)] + edge_points(start, slew, False, self.vdd)[1:]
+        self._inputs(block, state, arc.related, points)
+        self._clock_edge(block, state, arc.related)
+        block.load(arc.output, load)
+        stop = start + ramp(slew) + settling
+        if arc.kind == "three_state_enable":
+            # the output starts at the rail opposite the one it is driven to
+            block.waveform("pull", [(0.0, 1e-2), (start - 20e-12, 1e-2), (start - 10e-12, 0.0)])
+            block.waveform("level", constant(edge == "fall", self.vdd))
+        block.transient(stop, slew)
+        related_edge = "rise" if rising_input else "fall"
+        block.delay("delay", arc.related, related_edge, arc.output, edge, start)
+        block.transition("transition", arc.output, edge, start)
+        block.charge("charge", "vvdd", start - 5e-12, stop)
+        return block
+
+    def disable_block(self, tag, arc, state, slew):
+        slew *= 1e-9
+        block = Block(tag, self.vdd)
+        rising_input = input_rises(arc, "rise")
+        start = START + 50e-12
+        self._inputs(block, state, arc.related, edge_points(start, slew, rising_input, self.vdd))
+        block.waveform(arc.output, constant(True, self.vdd / 2))
+        stop = start + ramp(slew) + 0.4e-9
+        block.transient(stop, slew)
+        source = f"v_{ngspice.node(arc.output)}"
+        held = block.measure("held", f"avg i({source}) from={start - 40e-12:.6g} to={start - 5e-12:.6g}")
+        block.raw(f"let {tag}_target = {RELEASED} * {held}")
+        block.measure("released", f"when i({source})=$&{tag}_target td={start:.6g} cross=1")
+        edge_name = "rise" if rising_input else "fall"
+        block.measure("edge", f"when v({ngspice.node(arc.related)})={self.vdd / 2:.6g} td={start:.6g} {edge_name}=1")
+        return block
+
+    # jobs
+
+    def screen(self, pin, arcs):
+        """Delay of every candidate side state at the middle of the grid, for each arc of one pin."""
+        slews, loads = self.slews_for(pin), self.loads_for(pin)
+        slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+        blocks, keys = [], []
+        for index, arc in enumerate(arcs):
+            for edge in arc.edges:
+                for number, state in enumerate(arc.states[edge]):
+                    tag = f"a{index}{edge[0]}s{number}"
+                    blocks.append(self.arc_block(tag, arc, edge, state, slew, load))
+                    keys.append((index, edge, number, f"{tag}_delay"))
+        results = self.run(f"screen_{pin}", blocks)
+        delays = {}
+        for index, edge, number, name in keys:
+            delays.setdefault((index, edge), []).append(ngspice.expect(results, [name], pin)[0])
+        return delays
+
+    def table(self, arc, edge, states):
+        slews, loads = self.slews_for(arc.related), self.loads_for(arc.related)
+        blocks = []
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                for k, state in enumerate(states):
+                    if arc.kind == "three_state_disable":
+                        if j == 0:
+                            blocks.append(self.disable_block(f"p{i}_0_{k}", arc, state, slew))
+                    else:
+                        blocks.append(self.arc_block(f"p{i}_{j}_{k}", arc, edge, state, slew, load))
+        name = f"{arc.kind}_{arc.related}_{arc.output}_{edge}"
+        driven = (arc.output,) if arc.kind == "three_state_disable" else ()
+        extra = ()
+        if arc.kind == "three_state_enable":
+            extra = ("v_pull pull 0 pwl(0 0 1 0)", "v_level level 0 pwl(0 0 1 0)",
+                     f"b_pull {ngspice.node(arc.output)} 0 i=v(pull)*(v({ngspice.node(arc.output)})-v(level))")
+        results = self.run(name, blocks, driven, extra)
+        return self._tables(arc, edge, states, slews, loads, results, name)
+
+    def _tables(self, arc, edge, states, slews, loads, results, name):
+        delay, transition, energy = [], [], []
+        for i, slew in enumerate(slews):
+            rows = ([], [], [])
+            for j, load in enumerate(loads):
+                candidates = []
+                for k in range(len(states)):
+                    if arc.kind == "three_state_disable":
+                        released, start = ngspice.expect(results, [f"p{i}_0_{k}_released", f"p{i}_0_{k}_edge"], name)
+                        candidates.append((released - start, None, None))
+                        continue
+                    tag = f"p{i}_{j}_{k}"
+                    value, slope, charge = ngspice.expect(
+                        results, [f"{tag}_delay", f"{tag}_transition", f"{tag}_charge"], name)
+                    supplied = -charge * self.vdd
+                    if edge == "rise":
+                        supplied -= load * 1e-12 * self.vdd ** 2
+                    candidates.append((value, slope, supplied))
+                slowest = worst(candidates)
+                rows[0].append(slowest[0] * 1e9)
+                if arc.kind == "three_state_disable":
+                    # A released output has no edge of its own, and the delay can be negative at slow
+                    # slews, so the transition is stated as the smallest slew of the grid.
+                    rows[1].append(slews[0])
+                else:
+                    rows[1].append(slowest[1] * 1e9)
+                    rows[2].append(slowest[2] * 1e12)
+            delay.append(rows[0])
+            transition.append(rows[1])
+            energy.append(rows[2])
+        table = {"index_1": list(slews), "index_2": list(loads), "delay": delay, "transition": transition}
+        if arc.kind != "three_state_disable":
+            table["energy"] = energy
+        return table
+
+    def capacitance(self):
+        """Charge over swing of every input, rising and falling, over a few side states."""
+        slew = timing.SLEWS[0] * 1e-9
+        blocks, keys = [], []
+        for pin in self.cell.inputs:
+            for number, state in enumerate(self.library.capacitance_states(pin)):
+                for rising in (True, False):
+                    tag = f"{pin.lower()}{'r' if rising else 'f'}{number}"
+                    block = Block(tag, self.vdd)
+                    self._inputs(block, {**state, pin: 0}, pin, edge_points(START, slew, rising, self.vdd))
+                    for output in self.cell.outputs:
+                        block.load(output, self.cell.loads[0])
+                    stop = START + ramp(slew) + 0.4e-9
+                    block.transient(stop, slew)
+                    block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
+                    blocks.append(block)
+                    keys.append((pin, rising, f"{tag}_charge"))
+        results = self.run("capacitance", blocks)
+        return self._capacitances(keys, results, "capacitance")
+
+    def _capacitances(self, keys, results, name):
+        found = {}
+        for pin, rising, key in keys:
+            charge = ngspice.expect(results, [key], name)[0]
+            found.setdefault(pin, {"rise": [], "fall": []})["rise" if rising else "fall"].append(
+                abs(charge) / self.vdd * 1e12)
+        return {pin: {edge: sum(values) / len(values) for edge, values in edges.items()}
+                for pin, edges in found.items()}
+
+    def off_capacitance(self, output):
+        """Capacitance of a three-state output with its driver off."""
+        disabled = self.library.disabled[output]
+        states = self.library.sample(lambda state: _both(self.library.accept_legal(state), disabled(state)),
+                                     count=2, forced=False)
+        slew = timing.SLEWS[0] * 1e-9
+        blocks, keys = [], []
+        for number, state in enumerate(states):
+            for rising in (True, False):
+                tag = f"z{'r' if rising else 'f'}{number}"
+                block = Block(tag, self.vdd)
+                self._inputs(block, state)
+                block.waveform(output, edge_points(START, slew, rising, self.vdd))
+                stop = START + ramp(slew) + 0.4e-9
+                block.transient(stop, slew)
+                block.charge("charge", f"v_{output.lower()}", START - 5e-12, stop)
+                blocks.append(block)
+                keys.append((output, rising, f"{tag}_charge"))
+        results = self.run(f"off_capacitance_{output}", blocks, driven=(output,))
+        return self._capacitances(keys, results, f"off_capacitance_{output}")[output]
+
+    def leakage(self):
+        """Power from every source in each leakage state of the cell table, by one operating point."""
+        groups, lines, index = [], [], 0
+        for when in self.cell.leakage:
+            states = self.library.leakage_states(when)
+            if not states:
+                raise CharacteriseError(f"{self.cell.name}: no legal state for leakage when {when!r}")
+            members = []
+            for state in states:
+                lines += self._leakage_instance(index, state)
+                members.append(index)
+                index += 1
+            groups.append((when, members))
+        control = ["op"]
+        for number in range(index):
+            sources = ["vvdd", *(f"v_{pin.lower()}" for pin in self.cell.inputs)]
+            terms = " + ".join(f"v(x{number}.{source[1:] if source == 'vvdd' else source[2:]})"
+                               f" * -i(v.x{number}.{source})" for source in sources)
+            control.append(f"let p{number} = {terms}")
+            control.append(f'echo "RESULT p{number} $&p{number}"')
+        deck = "\n".join([
+            f"* {self.cell.name} leakage, {self.corner.name}",
+            f".lib cornerMOSlv.lib mos_{self.corner.process}",
+            f".temp {self.corner.temp:g}",
+            f".include {self.netlist.resolve()}",
+            *lines,
+            ".control", "set num_threads=1", *control, "quit", ".endc", ".end",
+        ]) + "\n"
+        results = ngspice.run(self.folder / "leakage", deck)
+        values = []
+        for when, members in groups:
+            powers = ngspice.expect(results, [f"p{number}" for number in members], "leakage")
+            values.append((when, sum(powers) / len(powers) * 1e12))
+        return values
+
+    def _leakage_instance(self, index, state):
+        outputs = self.library.outputs(state)
+        known = {**state, **outputs}
+        lines = [f".subckt state{index}", f"vvdd vdd 0 {self.vdd:g}", "vvss vss 0 0"]
+        for pin in self.cell.inputs:
+            lines.append(f"v_{pin.lower()} {pin.lower()} 0 {level(state[pin], self.vdd):g}")
+        lines.append(f"xdut {' '.join(ngspice.node(port) for port in self.ports)} {self.cell.name}")
+        lines += [".ends", f"x{index} state{index}"]
+        for pin, value in outputs.items():
+            disabled = self.library.disabled.get(pin)
+            if disabled is None or not disabled(state):
+                lines.append(f".nodeset v(x{index}.{pin.lower()})={level(value, self.vdd):g}")
+        for net, expression in self.cell.nodeset.items():
+            value = timing.Expression(expression)(known)
+            lines.append(f".nodeset v(x{index}.xdut.{net})={level(value, self.vdd):g}")
+        return lines
+
+    # domino constraints
+
+    def constraint(self, pin, kind, state):
+        """Bisection for one constraint of a precharge cell against its clock, in one ngspice run."""
+        clock = self.library.clock
+        output = next(iter(self.cell.outputs))
+        edge_ramp = ramp(timing.CONSTRAINT_SLEW * 1e-9)
+        clock_fall = CLOCK_RISE + timing.EVALUATION * 1e-9
+        works, fails, rising = CONSTRAINT_SEARCH[kind]
+        lines = []
+
+        def attempt(tag, offset):
+            # offset is a control-language expression in seconds
+            if kind == "setup_falling":
+                centre = f"{clock_fall} - ({offset})"
+            elif kind == "hold_falling":
+                centre = f"{clock_fall} + ({offset})"
+            else:
+                centre = f"{CLOCK_RISE} + ({offset})"
+            start_level, end_level = (0, self.vdd) if rising else (self.vdd, 0)
+            # each transient stops once its verdict is decided
+            stop = clock_fall + 20e-12
+            if kind == "hold_falling":
+                stop = clock_fall + max(works, fails) + edge_ramp + SETTLE_AFTER
+            block = [
+                f"let t1 = {centre} - {edge_ramp / 2}",
+                "let t2 = t1 + " + f"{edge_ramp}",
+                f"alter @v_{pin.lower()}[pwl] = [ 0 {start_level:g} $&t1 {start_level:g} $&t2 {end_level:g} ]",
+                f"tran 1e-12 {stop:.6g} 0 5e-12",
+            ]
+            net = output.lower()
+            end = stop - 1e-12 if kind == "hold_falling" else clock_fall
+            # max only sees time points inside the window, so the level at its end is added
+            block.append(f"meas tran inside max v({net}) from={CLOCK_RISE} to={end:.6g}")
+            block.append(f"meas tran last find v({net}) at={end:.6g}")
+            if kind == "hold_rising":
+                block.append("let peak = last")
+            else:
+                block.append("let peak = (inside ge last) * inside + (inside lt last) * last")
+            if kind in ("setup_falling", "hold_rising"):
+                block.append(f"let ok = peak ge {HIGH * self.vdd}")
+            else:
+                block.append(f"let ok = peak le {LOW * self.vdd}")
+            # a vector made after tran dies with the plot, so the verdict is kept as a variable
+            block.append(f'set {tag} = "$&ok"')
+            block.append("destroy all")
+            return block
+
+        for other in self.cell.inputs:
+            if other == pin:
+                continue
+            if other == clock:
+                points = [(0, 0), (CLOCK_RISE - edge_ramp / 2, 0), (CLOCK_RISE + edge_ramp / 2, self.vdd),
+                          (clock_fall - edge_ramp / 2, self.vdd), (clock_fall + edge_ramp / 2, 0)]
+                lines.append(f"alter @v_{clock.lower()}[pwl] = {ngspice.pwl(points)}")
+            else:
+                lines.append(f"alter @v_{other.lower()}[pwl] = {ngspice.pwl(constant(state[other], self.vdd))}")
+        lines.append(f"alter c_{output.lower()} = {CONSTRAINT_LOAD * 1e-12:.6g}")
+        lines += attempt("works_end", f"{works}")
+        lines += attempt("fails_end", f"{fails}")
+        lines += [f"let good = {works}", f"let bad = {fails}", "let step = 0", f"while step < {SEARCH_STEPS}",
+                  "let middle = (good + bad) / 2"]
+        lines += ["  " + line for line in attempt("middle_ok", "$&middle")]
+        lines += ["if $middle_ok = 1", "let good = middle", "else", "let bad = middle", "end",
+                  "let step = step + 1", "end",
+                  'echo "RESULT works_end $works_end"', 'echo "RESULT fails_end $fails_end"',
+                  'echo "RESULT steps $&step"', 'echo "RESULT found $&good"']
+        name = f"{kind}_{pin}"
+        title = f"{self.cell.name} {name}, {self.corner.name}"
+        header = ngspice.header(title, self.corner, self.netlist, self.cell.name, self.ports,
+                                self.cell.inputs, self.cell.outputs)
+        deck = "\n".join([*header, ".control", "set num_threads=1", *lines, "quit", ".endc", ".end"]) + "\n"
+        results = ngspice.run(self.folder / name, deck)
+        works_end, fails_end, steps, found = ngspice.expect(results, ["works_end", "fails_end", "steps", "found"], name)
+        if works_end != 1 or fails_end != 0:
+            raise CharacteriseError(f"{self.cell.name} {name} at {self.corner.name}: the search range does not "
+                                    f"hold the boundary (works end {works_end:g}, fails end {fails_end:g})")
+        if steps != SEARCH_STEPS:
+            raise CharacteriseError(f"{self.cell.name} {name}: search stopped after {steps:g} steps")
+        # The last offset that worked can lie a fraction of a mV inside the limit, so the
+        # stated value moves GUARD further towards the end that works.
+        found += GUARD if works > fails else -GUARD
+        value = -found if kind == "setup_rising" else found
+        return value * 1e9
+
+
+# offsets in seconds: the end that works, the end that fails, whether the pin rises
+CONSTRAINT_SEARCH = {
+    "setup_falling": (0.8e-9, -0.2e-9, True),
+    "hold_falling": (0.4e-9, -0.8e-9, True),
+    "setup_rising": (-0.25e-9, 0.8e-9, False),
+    "hold_rising": (0.8e-9, -0.25e-9, False),
+}
+CONSTRAINT_EDGE = {"setup_falling": "rise", "hold_falling": "rise", "setup_rising": "fall", "hold_rising": "fall"}
+
+
+def input_rises(arc, edge):
+    # an enable pin moves the same way for both output edges
+    if arc.kind != "combinational":
+        return arc.sense == "positive_unate"
+    rising_output = edge == "rise"
+    return rising_output if arc.sense == "positive_unate" else not rising_output
+
+
+def worst(candidates):
+    """The candidate with the largest delay; ties keep the first."""
+    if not candidates:
+        raise CharacteriseError("no side state was simulated")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[0] > best[0]:
+            best = candidate
+    return best
+
+
+def slowest_states(states, delays, count=KEPT_STATES):
+    """The states with the largest screening delays, slowest first."""
+    if len(states) != len(delays):
+        raise CharacteriseError(f"{len(delays)} screening delays for {len(states)} states")
+    order = sorted(range(len(states)), key=lambda index: -delays[index])
+    return [states[index] for index in order[:count]]
+
+
+def _both(first, second):
+    if first == 0 or second == 0:
+        return 0
+    return None if None in (first, second) else 1
+
+
+# whole cells
+
+def characterise(cell_corner, pool):
+    library = cell_corner.library
+    cell = cell_corner.cell
+    arcs = library.arcs()
+
+    by_pin = {}
+    for arc in arcs:
+        by_pin.setdefault(arc.related, []).append(arc)
+    screened = {pin: pool.submit(cell_corner.screen, pin, pin_arcs) for pin, pin_arcs in by_pin.items()
+                if any(len(arc.states[edge]) > KEPT_STATES for arc in pin_arcs for edge in arc.edges)}
+    capacitance = pool.submit(cell_corner.capacitance)
+    off = {output: pool.submit(cell_corner.off_capacitance, output) for output in cell.three_state}
+    leakage = pool.submit(cell_corner.leakage)
+    constraints = {}
+    if library.clock:
+        for arc in arcs:
+            if arc.related == library.clock:
+                continue
+            state = arc.states[arc.edges[0]][0]
+            for kind in CONSTRAINT_SEARCH:
+                constraints[(arc.related, kind)] = pool.submit(cell_corner.constraint, arc.related, kind, state)
+
+    tables = []
+    for pin, pin_arcs in by_pin.items():
+        delays = screened[pin].result() if pin in screened else {}
+        for index, arc in enumerate(pin_arcs):
+            for edge in arc.edges:
+                states = arc.states[edge]
+                if (index, edge) in delays:
+                    states = slowest_states(states, delays[(index, edge)])
+                tables.append((arc, edge, pool.submit(cell_corner.table, arc, edge, states)))
+
+    timing_groups = {}
+    for arc, edge, future in tables:
+        group = timing_groups.setdefault((arc.related, arc.output, arc.kind), {
+            "related": arc.related, "output": arc.output, "kind": arc.kind, "sense": arc.sense, "edges": {}})
+        group["edges"][edge] = future.result()
+
+    return {
+        "name": cell.name,
+        "area": area(cell.name),
+        "inputs": cell.inputs,
+        "outputs": {pin: {"function": function, "three_state": cell.three_state.get(pin, ""),
+                          "max_capacitance": cell.loads[-1],
+                          "capacitance": off[pin].result() if pin in off else None}
+                    for pin, function in cell.outputs.items()},
+        "capacitance": capacitance.result(),
+        "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
+        "timing": list(timing_groups.values()),
+        "constraints": [{"pin": pin, "related": library.clock, "kind": kind, "edge": CONSTRAINT_EDGE[kind],
+                         "value": future.result()} for (pin, kind), future in constraints.items()],
+        "leakage": leakage.result(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="default: every cell with outputs")
+    parser.add_argument("--corner", action="append", help="default: every corner")
+    parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        corners, libraries = read_config()
+        chosen = [corner for corner in corners if not args.corner or corner.name in args.corner]
+        if args.corner and len(chosen) != len(args.corner):
+            raise CharacteriseError(f"unknown corner in {' '.join(args.corner)}")
+        unknown = [name for name in args.cells if name not in libraries]
+        if unknown:
+            raise CharacteriseError(f"no timing entry for {' '.join(unknown)}")
+        names = args.cells or list(libraries)
+        for corner in chosen:
+            target = out / f"abwide_{corner.name}.lib"
+            if target.exists():
+                target.unlink()
+        with ThreadPoolExecutor(args.jobs) as pool:
+            for corner in chosen:
+                cells = [characterise(CellCorner(libraries[name], corner), pool) for name in names]
+                out.mkdir(parents=True, exist_ok=True)
+                target = out / f"abwide_{corner.name}.lib"
+                target.write_text(liberty.write(f"abwide_{corner.name}", corner, cells))
+                print(f"wrote {target}")
+    except (CharacteriseError, SimulationError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from abwide import characterise, liberty, ngspice, timing
+from abwide.logic import Expression, ExpressionError
+from abwide.ngspice import Corner, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def probe(monkeypatch, tmp_path, name, load=0.01):
+    """A one-input probe cell from tests/cases at a single slew and load."""
+    monkeypatch.setattr(timing, "SLEWS", (0.001,))
+    cell = timing.Cell(name, ("A",), {"Y": "A"}, (load,), leakage=("A",))
+    library = timing.Library(cell)
+    corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / f"{name}.spice", runs=tmp_path)
+    arc = library.arcs()[0]
+    return corner, arc
+
+
+# hand calculations
+
+def test_rc_delay_and_slew(monkeypatch, tmp_path):
+    corner, arc = probe(monkeypatch, tmp_path, "rc_probe")
+    rc = 10e3 * 10e-15
+    for edge in ("rise", "fall"):
+        table = corner.table(arc, edge, arc.states[edge])
+        assert table["delay"][0][0] * 1e-9 == pytest.approx(math.log(2) * rc, rel=0.02)
+        assert table["transition"][0][0] * 1e-9 == pytest.approx(math.log(4) * rc, rel=0.02)
+
+
+def test_energy_against_cv2(monkeypatch, tmp_path):
+    # every joule from VDD goes into the load, so the internal energy is a few
+    # percent of CV2 at most, and a doubled or missing CV2 term shows at once
+    corner, arc = probe(monkeypatch, tmp_path, "switch_probe")
+    cv2 = 0.01 * 1.2 ** 2
+    rise = corner.table(arc, "rise", arc.states["rise"])["energy"][0][0]
+    fall = corner.table(arc, "fall", arc.states["fall"])["energy"][0][0]
+    assert abs(rise) < 0.05 * cv2
+    assert abs(fall) < 0.05 * cv2
+    assert rise + cv2 == pytest.approx(cv2, rel=0.05)
+
+
+# picking the worst side state
+
+@pytest.mark.parametrize("candidates, expected", [
+    ([(1.0, "a", 0), (2.0, "b", 0)], "b"),
+    ([(2.0, "b", 0), (1.0, "a", 0)], "b"),
+    ([(1.5, "first", 0), (1.5, "second", 0)], "first"),
+])
+def test_worst_takes_largest_delay(candidates, expected):
+    assert characterise.worst(candidates)[1] == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.worst([])
+
+
+@pytest.mark.parametrize("delays, expected", [([1.0, 3.0, 2.0], ["b"]), ([3.0, 1.0, 2.0], ["a"])])
+def test_slowest_state_in_either_order(delays, expected):
+    assert characterise.slowest_states(["a", "b", "c"], delays) == expected
+
+
+def test_slowest_states_keep_count_and_order():
+    assert characterise.slowest_states(["a", "b", "c"], [1.0, 3.0, 2.0], count=2) == ["b", "c"]
+
+
+def test_screen_count_must_match():
+    with pytest.raises(characterise.CharacteriseError, match="screening delays"):
+        characterise.slowest_states(["a", "b"], [1.0])
+
+
+# failed runs write no Liberty
+
+def fake_ngspice(monkeypatch, tmp_path, output, code=0):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "output").write_text(output)
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {tools / 'output'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def run_main(monkeypatch, tmp_path, capsys):
+    out = tmp_path / "lib"
+    out.mkdir(exist_ok=True)
+    stale = out / "abwide_typ_1p20V_25C.lib"
+    stale.write_text("stale\n")
+    monkeypatch.setattr(characterise, "RUNS", tmp_path / "runs")
+    if characterise.EXTRACTED == ROOT / "build" / "extracted":
+        monkeypatch.setattr(characterise, "EXTRACTED", CASES)
+    code = characterise.main(["abwide_inv_x1", "--corner", "typ_1p20V_25C", "--jobs", "1", "--out", str(out)])
+    assert code == 1
+    assert not list(out.glob("*.lib")), "a failed run left a Liberty file"
+    return capsys.readouterr().err
+
+
+def test_failed_ngspice_run(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "", code=1)
+    assert "ngspice exited with 1" in run_main(monkeypatch, tmp_path, capsys)
+
+
+def test_error_line_fails_run(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "Error: measure  p0_0_0_delay  trig(TARG) : out of interval\n")
+    assert "out of interval" in run_main(monkeypatch, tmp_path, capsys)
+
+
+def test_missing_netlist(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path / "empty")
+    assert "missing netlist" in run_main(monkeypatch, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("RESULT p0_0_0_delay garbage\n", "not a number"),
+    ("RESULT p0_0_0_delay\n", "unparsed line"),
+    ("RESULT p0_0_0_delay nan\n", "not a number"),
+])
+def test_unparsed_measure(monkeypatch, tmp_path, capsys, line, message):
+    fake_ngspice(monkeypatch, tmp_path, line)
+    assert message in run_main(monkeypatch, tmp_path, capsys)
+
+
+def test_missing_result(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "RESULT something_else 1\n")
+    assert "no result" in run_main(monkeypatch, tmp_path, capsys)
+
+
+def test_result_printed_twice():
+    with pytest.raises(SimulationError, match="twice"):
+        ngspice.parse("RESULT a 1\nRESULT a 2\n", "here")
+
+
+def test_missing_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(ngspice, "KIT", "nokit")
+    with pytest.raises(SimulationError, match="nokit"):
+        ngspice.pdk_root()
+
+
+def test_unknown_cell(capsys):
+    assert characterise.main(["abwide_nothing", "--corner", "typ_1p20V_25C"]) == 1
+    assert "no timing entry" in capsys.readouterr().err
+
+
+def test_window_limit():
+    from abwide.stimulus import WINDOW, Block
+    block = Block("x", 1.2)
+    block.transient(WINDOW, 1e-11)
+    with pytest.raises(ValueError, match="window"):
+        block.transient(WINDOW * 1.001, 1e-11)
+
+
+# configuration
+
+def test_config_reads_corners_and_domino():
+    corners, libraries = characterise.read_config()
+    assert {corner.name for corner in corners} == {"typ_1p20V_25C", "slow_1p08V_125C"}
+    assert libraries["abwide_dmux8_x1"].clock == "CK"
+    assert libraries["abwide_dmux8_x1"].legal is not None
+    assert not libraries["abwide_inv_x1"].clock
+
+
+@pytest.mark.parametrize("text", ["CK", "!CK & EN", "!"])
+def test_precharge_form(text):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.clock_of(text)
+
+
+# arcs and states
+
+def domino():
+    _, libraries = characterise.read_config()
+    return libraries["abwide_dmux8_x1"]
+
+
+def test_domino_arcs():
+    arcs = {arc.related: arc for arc in domino().arcs()}
+    assert arcs["CK"].edges == ("rise", "fall")
+    assert arcs["D3"].edges == ("rise",)
+    assert arcs["S3"].sense == "positive_unate"
+    # every screened state is one-hot and turns on the pin's own branch
+    for state in arcs["D3"].states["rise"]:
+        assert state["CK"] == 1 and state["S3"] == 1
+        assert sum(state[f"S{i}"] for i in range(8)) == 1
+    branches = {next(i for i in range(8) if state[f"S{i}"]) for state in arcs["CK"].states["rise"]}
+    assert branches == set(range(8))
+
+
+def test_tristate_arcs():
+    _, libraries = characterise.read_config()
+    arcs = {(arc.related, arc.kind): arc for arc in libraries["abwide_tinv_x2"].arcs()}
+    enable = arcs[("EN", "three_state_enable")]
+    disable = arcs[("EN", "three_state_disable")]
+    assert enable.sense == "positive_unate" and disable.sense == "negative_unate"
+    assert enable.states["rise"] == [{"A": 0}] and enable.states["fall"] == [{"A": 1}]
+    # 0 to Z is the rise of a disable arc, reached from A high
+    assert disable.states["rise"] == [{"A": 1}] and disable.states["fall"] == [{"A": 0}]
+    assert arcs[("A", "combinational")].states["rise"] == [{"EN": 1}]
+
+
+def test_capacitance_states_of_domino_inputs_keep_clock_low():
+    for state in domino().capacitance_states("D5"):
+        assert state["CK"] == 0
+
+
+# expressions
+
+@pytest.mark.parametrize("text, state, value", [
+    ("!A & B | C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("!A & B | C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("A B'", {"A": 1, "B": 0}, 1),
+    ("A + B * C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("A & B", {"A": 0, "B": None}, 0),
+    ("A & B", {"A": 1, "B": None}, None),
+    ("A | B", {"A": 1, "B": None}, 1),
+])
+def test_expression_values(text, state, value):
+    assert Expression(text)(state) == value
+
+
+@pytest.mark.parametrize("text", ["A & ", "(A | B", "A $ B", ""])
+def test_garbled_expression(text):
+    with pytest.raises(ExpressionError):
+        Expression(text)
+
+
+def test_expression_needs_every_pin():
+    with pytest.raises(ExpressionError, match="needs pin B"):
+        Expression("A & B")({"A": 1})
+
+
+@pytest.mark.parametrize("text, polarity", [("!A & B", {-1}), ("A | B", {1}), ("A ^ B", {1, -1}), ("!(A & B)", {-1})])
+def test_polarity(text, polarity):
+    assert Expression(text).polarity("A") == polarity
+
+
+# Liberty text
+
+def written():
+    cell = {
+        "name": "abwide_probe", "area": 2.5, "inputs": ("A",),
+        "outputs": {"Y": {"function": "!A", "three_state": "", "max_capacitance": 0.06, "capacitance": None}},
+        "capacitance": {"A": {"rise": 0.003, "fall": 0.004}},
+        "max_transition": 0.8,
+        "timing": [{"related": "A", "output": "Y", "kind": "combinational", "sense": "negative_unate",
+                    "edges": {edge: {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01],
+                                     "delay": [[1, 2], [3, 4]], "transition": [[5, 6], [7, 8]],
+                                     "energy": [[0.1, 0.2], [0.3, 0.4]]} for edge in ("rise", "fall")}}],
+        "constraints": [],
+        "leakage": [("A", 10.0), ("!A", 30.0)],
+    }
+    return liberty.read(liberty.write("probe", TYPICAL, [cell]))
+
+
+def test_liberty_round_trip():
+    library = written()
+    cell = library.one("cell", "abwide_probe")
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(20.0)
+    pin = cell.one("pin", "A")
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0035)
+    timing_group = cell.one("pin", "Y").one("timing")
+    assert liberty.values(timing_group.one("cell_fall")) == [[1, 2], [3, 4]]
+    assert timing_group.attributes["timing_sense"] == "negative_unate"
+
+
+@pytest.mark.parametrize("text", ["library (x) { a : 1; ", "library (x) { a : ; }", "cell (x) { }",
+                                  'library (x) { t (y) { values ("1, x"); } }'])
+def test_garbled_liberty(text):
+    with pytest.raises(liberty.LibertyError):
+        library = liberty.read(text)
+        liberty.values(library.groups[0])
