@@ -25,5 +25,58 @@ module abwide_dmux8_x1 (Y, CK, S0, S1, S2, S3, S4, S5, S6, S7, D0, D1, D2, D3, D
 			default: Y = ((Y | hit) === 1'b0) ? 1'b0 : 1'bx;
 		endcase
 
+	// delays and limits from the typical Liberty, written by abwide.specify
+	specify
+		(CK => Y) = (0.202, 0.156);
+		(S0 => Y) = (0.194, 0.194);
+		(S1 => Y) = (0.194, 0.194);
+		(S2 => Y) = (0.194, 0.194);
+		(S3 => Y) = (0.194, 0.194);
+		(S4 => Y) = (0.194, 0.194);
+		(S5 => Y) = (0.194, 0.194);
+		(S6 => Y) = (0.194, 0.194);
+		(S7 => Y) = (0.194, 0.194);
+		(D0 => Y) = (0.196, 0.196);
+		(D1 => Y) = (0.196, 0.196);
+		(D2 => Y) = (0.196, 0.196);
+		(D3 => Y) = (0.196, 0.196);
+		(D4 => Y) = (0.196, 0.196);
+		(D5 => Y) = (0.196, 0.196);
+		(D6 => Y) = (0.196, 0.196);
+		(D7 => Y) = (0.196, 0.196);
+		$setuphold(negedge CK, posedge S0, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S0, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S1, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S1, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S2, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S2, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S3, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S3, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S4, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S4, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S5, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S5, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S6, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S6, -0.175, 0.203);
+		$setuphold(negedge CK, posedge S7, 0.247, -0.118);
+		$setuphold(posedge CK, negedge S7, -0.175, 0.203);
+		$setuphold(negedge CK, posedge D0, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D0, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D1, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D1, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D2, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D2, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D3, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D3, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D4, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D4, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D5, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D5, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D6, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D6, -0.166, 0.195);
+		$setuphold(negedge CK, posedge D7, 0.247, -0.123);
+		$setuphold(posedge CK, negedge D7, -0.166, 0.195);
+	endspecify
+
 endmodule
 `endcelldefine
