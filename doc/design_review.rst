@@ -9,10 +9,10 @@ architecture" and the test or run that covers it.
 
 So far the library holds the template, the rule table and the cells
 abwide_inv_x1, abwide_tap, abwide_fill_x1, abwide_fill_x2, abwide_fill_x4,
-abwide_tinv_x2 and abwide_dmux8_x1, which signoff checks for DRC, LVS and
-abutment. There is no Liberty view yet, and none of the benches, study rows or
-slice runs named below has been run. A key such as ``open/view/liberty`` is a
-row of the signoff pending list, which CI prints until that part is built and
+abwide_tinv_x2 and abwide_dmux8_x1. Signoff checks them for DRC, LVS and
+abutment, and their Liberty at both sign-off corners is re-simulated by its
+logic, liberty and arcs checks. A key such as ``open/study/una`` is a row of
+the signoff pending list, which CI prints until that part is built and
 passes.
 
 .. list-table::
@@ -36,12 +36,16 @@ passes.
        configuration marks the domino cells with ``precharge = "!CK"``, and
        the slice launches its inputs on the falling CK edge.
      - Partly covered now. The Verilog model of abwide_dmux8_x1 holds Y until
-       CK falls, and ``tests/cases/verilog/tb_dmux8.v`` drops D3 200 ps after
-       CK rises and expects Y to stay high. The signoff configuration marks
-       abwide_dmux8_x1 with ``precharge = "!CK"``. The extracted runs with D0
-       falling 200 ps after CK rises are ``open/bench/dmux8_d0_fall`` and
-       ``open/bench/smux16_d0_fall``, the hold and setup arcs are
-       ``open/view/liberty``, and OpenSTA on the slice comes with
+       CK falls, and ``tests/cases/verilog/tb_dmux8.v`` drops D3 after Y has
+       risen and expects Y to stay high. The select and data pins have rising
+       arcs only, and signoff's arcs check passes on them at both corners. As
+       built, the hold check of a falling input is taken against the rising
+       CK edge, where the cell fails (finding F12), and the rising input has
+       its hold against the falling edge (see the characterisation document).
+       Signoff simulates none of these checks, so ``recheck_dmux8`` stands in
+       and ``tool/arcs/domino_constraints`` stays open. The extracted runs
+       with D0 falling after Y has risen are ``open/bench/dmux8_d0_fall`` and
+       ``open/bench/smux16_d0_fall``, and OpenSTA on the slice comes with
        ``open/slice/block``.
    * - F2. Half keeper stronger than M1 at the cold slow condition
      - At ss, 1.2 V, -40 C a minimum-size MKD with its gate low carries
@@ -95,11 +99,10 @@ passes.
      - Medium
      - The noise comes from ideal sources at the cell pins. The driver chain
        serves delay and energy only.
-     - Not covered yet. The schematic sizing run in ``benches/sizing`` drives
-       the pins from ideal sources, but with MK at 0.30/0.48 um and at twice
-       that width neither found a crossing up to VDD at tt, 110 C, so UNA did
-       not tell the two keepers apart (CK to Y did, 186 against 221 ps). The
-       extracted dmux8 UNA with a 1x and a 2x keeper, which must differ, is
+     - Partly covered now. The schematic sizing run in ``benches/sizing``
+       drives the pins from ideal sources and, with the measure of F10, gives
+       0.545 V with MK at 0.30/0.48 um and 0.591 V with twice the width at tt,
+       110 C, so the two keepers are told apart. The extracted run is
        ``open/study/una``.
    * - F6. The delay leaves out the split cell's clock path
      - With static inputs set during precharge, T1 has been pulled to 0 V
@@ -124,9 +127,98 @@ passes.
        4 x 4 for the select and data pins of domino cells, which gives about
        1,100 transients for abwide_smux16_x1. Installs and tests have a budget
        line, and the total is planned at 55 minutes.
-     - Partly covered now. The CI script prints the time of each stage, and
-       the times are recorded in the budget document. The Liberty stage itself
-       is not built and is ``open/view/liberty``.
+     - Covered for the cells built so far. The characteriser runs one
+       ngspice process per pin, arc and corner, with 5 x 5 tables and 4 x 4
+       for the domino select and data pins. abwide_dmux8_x1 takes 1,292
+       transients a corner, 640 of them in its 64 constraint searches. The
+       measured stage time is in the CI budget document. abwide_smux16_x1 will
+       add about twice the dmux8 figure.
+
+   * - F8. Late data on unselected split branches charges A1
+     - Branches 0 to 6 are read in turn with data 0, which leaves their
+       middle nodes near 0.7 V. Branch 8 is then selected with D8 = 0 and D0
+       to D6 rise during evaluation. With the data device next to A1, seven
+       charged nodes and their gate coupling lift A1 to about 0.6 V, M1
+       overcomes the weak MKD and Y latches a 1.
+     - High
+     - In the split cell the data device sits at T and the select device at
+       A. The conventional cell keeps its select device at DYN.
+     - Split cell: not built yet, the case is ``open/bench/smux16_late_data``.
+       Conventional cell: ``benches/sizing/dmux8_share.sp`` runs the same
+       sequence on the schematic. Y peaks at 3.1 mV (tt, 1.2 V, 110 C) and
+       3.4 mV (ss, 1.08 V, 125 C) against a 0.1 VDD limit.
+   * - F9. No check stops an input from falling after CK rises
+     - CK rises at 1 ns with S0 = 1 and the old D0 = 1. The new D0 = 0
+       arrives at 1.2 ns, the cell evaluates the old 1 and Y stays high until
+       CK falls, while STA passes because the setup covers rising inputs only.
+     - High
+     - A setup check of falling select and data inputs against the rising CK
+       edge, in Liberty and in the Verilog model.
+     - Fixed. Every select and data pin of abwide_dmux8_x1 has a
+       setup_rising fall constraint, -0.177 to -0.168 ns typical and -0.246 to
+       -0.242 ns slow, and a ``$setuphold`` in its model. ``recheck_dmux8``
+       checks each at its value and 30 % short of it, because signoff does not
+       (``tool/arcs/domino_constraints``).
+   * - F10. UNA passes at an amplitude that latches a wrong output
+     - A 0.36 V pulse has 162 V ps over its 500 ps. If Y reaches VDD only
+       100 ps before that window ends, Y has 120 V ps and the cell is credited
+       with a higher UNA, yet Y stays high until CK falls.
+     - High
+     - Y is averaged from the pulse start until CK falls, and an amplitude
+       that leaves Y above VDD/2 at the CK fall is a failure.
+     - Fixed in the sizing bench, which compares averages over the two
+       windows and counts a high Y at the CK fall. The dmux8 without its
+       keeper gives 0.488 V against 0.545 V with it. The study bench is
+       ``open/study/una``.
+   * - F11. The domino cells are compared at unequal robustness
+     - The plan sized the conventional cell to 0.36 to 0.40 V and let the
+       split cell keep about 0.6 V. UNA is the numerator of the FOM, so the
+       split cell gained a factor of 1.5 from the mismatch alone.
+     - High
+     - One 40 mV UNA band at tt, 1.2 V, 110 C for every domino cell, from the
+       range that each reaches while it still evaluates everywhere. A cell
+       that cannot reach it is listed with its shortfall.
+     - Not built yet. ``open/study/robustness_band``, ``open/study/resizing``
+       and ``open/study/robustness_shortfall``. The dmux8 alone already sits
+       at 0.545 V, above the old window.
+   * - F12. A late-falling input judged two opposite ways
+     - A sized dmux8 takes 458 to 774 ps from CK to Y, so D0 falling 200 ps
+       after CK rises kills the evaluation, while F1's run expected Y to stay
+       high.
+     - High
+     - F1's run drops D0 100 ps after Y has risen. The falling-input checks
+       are characterised as measured, negative values included.
+     - Fixed in Liberty. The hold_rising fall constraint of every select and
+       data pin is 0.193 to 0.201 ns typical and 0.283 to 0.291 ns slow. The
+       schematic sizing bench still drops D0 at 200 ps and misses at the ss
+       conditions (Y crosses VDD/2 20.7 to 272.5 ps after D0 falls). The
+       extracted runs are ``open/bench/dmux8_d0_fall`` and
+       ``open/bench/smux16_d0_fall``.
+   * - F13. A current-ratio rule accepts a split cell that never evaluates
+     - At ss, 1.2 V, -40 C with 2 um branches and a 3 um M1, A1 peaks at
+       0.58 V and Y never rises within 1 ns, yet M1 carries twice MKD's
+       current.
+     - High
+     - Y must cross VDD/2 within 800 ps of CK rising at every study condition
+       and sign-off corner. The headroom table is re-run at 1 ns with 10 fF on
+       A.
+     - Not built yet. The rule stands in "abwide architecture", section
+       "Hazards", and the cell is ``open/cell/abwide_smux16_x1``.
+   * - F14. The static rivals' energy is only leakage
+     - With one branch on and inputs held, the static rivals switch nothing,
+       so their energy is about 0.05 fJ against 125 fJ for the domino 16:1.
+     - High
+     - Energy per access over a fixed sequence of 16 accesses for every
+       rival, and tp includes the select path.
+     - Not built yet. ``open/study/energy`` and ``open/study/delay_rows``.
+   * - F15. A late select lifts A1 with nothing to pull it back
+     - X3 holds about 0.75 V from an earlier cycle. S3 rises 200 ps into
+       evaluation with D3 = 0, and the shared charge lifts A1 by about 0.35 V,
+       where it stays until CK falls.
+     - Medium
+     - A bench case on the extracted smux16 with that sequence. Y must stay
+       low, and a failure is fixed in the circuit.
+     - Not built yet. ``open/bench/smux16_late_select``.
 
 The review found the rest of the plan sound. This covers the area of
 abwide_smux16_x1 (about 18 x 5.04 um, against 118 um\ :sup:`2` of kit AND-OR

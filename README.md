@@ -12,19 +12,21 @@ template, from rule values that are read out of the kit's KLayout DRC deck.
 
 Two commands, run from the project's root:
 
-    make          # builds every view that exists so far (GDS and LEF under build/)
+    make          # builds every view that exists so far: GDS, LEF, extracted netlists, Liberty, Verilog
     make test     # unit tests, then signoff run signoff/abwide.toml
 
-`make` creates a Python venv in `build/venv` with gdstk and pytest. The
-machine must provide `signoff`, Magic, Netgen, KLayout, ngspice and Icarus
-Verilog, and `PDK_ROOT` must hold the `ihp-sg13g2` kit. `.ci/run` installs the
-Debian and Python packages that it can and stops with a message when a tool is
-missing.
+`make` creates a Python venv in `build/venv` with gdstk and pytest, draws the
+cells, has `signoff extract` write their netlists and characterises them in
+ngspice at both sign-off corners, with one worker a core (`JOBS=N` sets
+another count). The machine must provide `signoff`, Magic, Netgen, KLayout,
+ngspice and Icarus Verilog, and `PDK_ROOT` must hold the `ihp-sg13g2` kit.
+`.ci/run` installs the Debian and Python packages that it can and stops with a
+message when a tool is missing.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs: it runs the kit's DRC and LVS, the
-abutment, LEF and originality checks, and later the logic, Liberty and arc
+abutment, LEF and originality checks, and the logic, Liberty and arc
 re-simulation, on what `make` has just built. We configure it in
 `signoff/abwide.toml`, and the specification's corners are in
 `signoff/abwide.limits.toml`. Its last line is the verdict, and only a last
@@ -41,15 +43,19 @@ every cell, study figure and fault that is not built yet.
 | `abwide/draw.py` | transistor strips, gate contacts and rails |
 | `abwide/cells/` | one generator per cell family |
 | `abwide/build.py` | writes `build/gds/NAME.gds` and `build/lef/NAME.lef` |
+| `abwide/characterise.py` | Liberty from ngspice runs on the extracted netlists (`make liberty`), with `timing.py`, `stimulus.py`, `ngspice.py` and `liberty.py` |
+| `abwide/specify.py` | writes the specify block of each Verilog model from the typical Liberty |
 | `cells/NAME.cdl` | hand-written schematics that LVS compares against |
-| `verilog/NAME.v` | Verilog models |
-| `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` (`make views` refreshes it) |
+| `verilog/NAME.v` | Verilog models, whose specify blocks are generated |
+| `lef/`, `lib/` | committed LEF and Liberty, compared with the rebuilt ones by `signoff` (`make views` refreshes them and the specify blocks) |
 | `benches/sizing/` | schematic sizing runs for the first keeper estimate |
-| `doc/` | template, design review, budget |
+| `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate, run by it as benches |
+| `doc/` | template, characterisation, design review, budget |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
 
 ## Documents
 
 - `doc/template.rst`: the cell template and the rules that set it.
+- `doc/characterisation.rst`: how the Liberty files are made and what their checks mean.
 - `doc/design_review.rst`: the findings of the plan's review and what covers them.
 - `doc/budget.rst`: the measured CI stage times.
