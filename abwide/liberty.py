@@ -69,20 +69,16 @@ def templates(cells):
                 if "energy" in tables:
                     sizes["power"].add(size)
     lines = []
-    for rows, columns in sorted(sizes["delay"]):
-        lines += [f"  lu_table_template ({template_name('delay', rows, columns)}) {{",
-                  "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{values_line(range(1, rows + 1))}");',
-                  f'    index_2 ("{values_line(range(1, columns + 1))}");',
-                  "  }"]
-    for rows, columns in sorted(sizes["power"]):
-        lines += [f"  power_lut_template ({template_name('power', rows, columns)}) {{",
-                  "    variable_1 : input_transition_time;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{values_line(range(1, rows + 1))}");',
-                  f'    index_2 ("{values_line(range(1, columns + 1))}");',
-                  "  }"]
+    kinds = (("delay", "lu_table_template", "input_net_transition"),
+             ("power", "power_lut_template", "input_transition_time"))
+    for kind, keyword, variable in kinds:
+        for rows, columns in sorted(sizes[kind]):
+            lines += [f"  {keyword} ({template_name(kind, rows, columns)}) {{",
+                      f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{values_line(range(1, rows + 1))}");',
+                      f'    index_2 ("{values_line(range(1, columns + 1))}");',
+                      "  }"]
     if any(cell["constraints"] for cell in cells):
         lines += ["  lu_table_template (constraint_1x1) {",
                   "    variable_1 : constrained_pin_transition;",

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
@@ -78,15 +77,6 @@ def test_screen_count_must_match():
 
 # failed runs write no Liberty
 
-def fake_ngspice(monkeypatch, tmp_path, output, code=0):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "output").write_text(output)
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {tools / 'output'}\nexit {code}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-
 
 def run_main(monkeypatch, tmp_path, capsys):
     out = tmp_path / "lib"
@@ -102,13 +92,13 @@ def run_main(monkeypatch, tmp_path, capsys):
     return capsys.readouterr().err
 
 
-def test_failed_ngspice_run(monkeypatch, tmp_path, capsys):
-    fake_ngspice(monkeypatch, tmp_path, "", code=1)
+def test_failed_ngspice_run(monkeypatch, tmp_path, capsys, fake_ngspice):
+    fake_ngspice("", code=1)
     assert "ngspice exited with 1" in run_main(monkeypatch, tmp_path, capsys)
 
 
-def test_error_line_fails_run(monkeypatch, tmp_path, capsys):
-    fake_ngspice(monkeypatch, tmp_path, "Error: measure  p0_0_0_delay  trig(TARG) : out of interval\n")
+def test_error_line_fails_run(monkeypatch, tmp_path, capsys, fake_ngspice):
+    fake_ngspice("Error: measure  p0_0_0_delay  trig(TARG) : out of interval\n")
     assert "out of interval" in run_main(monkeypatch, tmp_path, capsys)
 
 
@@ -122,13 +112,13 @@ def test_missing_netlist(monkeypatch, tmp_path, capsys):
     ("RESULT p0_0_0_delay\n", "unparsed line"),
     ("RESULT p0_0_0_delay nan\n", "not a number"),
 ])
-def test_unparsed_measure(monkeypatch, tmp_path, capsys, line, message):
-    fake_ngspice(monkeypatch, tmp_path, line)
+def test_unparsed_measure(monkeypatch, tmp_path, capsys, line, message, fake_ngspice):
+    fake_ngspice(line)
     assert message in run_main(monkeypatch, tmp_path, capsys)
 
 
-def test_missing_result(monkeypatch, tmp_path, capsys):
-    fake_ngspice(monkeypatch, tmp_path, "RESULT something_else 1\n")
+def test_missing_result(monkeypatch, tmp_path, capsys, fake_ngspice):
+    fake_ngspice("RESULT something_else 1\n")
     assert "no result" in run_main(monkeypatch, tmp_path, capsys)
 
 

@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -192,69 +191,56 @@ def test_failed_una_fails_check(monkeypatch, capsys, changes):
     assert judge(monkeypatch, capsys, {SIZED: changes})
 
 
-def fake_ngspice(monkeypatch, tmp_path, output, code=0):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "output").write_text(output)
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {tools / 'output'}\nexit {code}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    return folder
-
-
-def test_complete_output_parses(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS)
+def test_complete_output_parses(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS)
     assert keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)[0] == GOOD
 
 
 @pytest.mark.parametrize("key", keeper.KEEPER_KEYS)
-def test_missing_result(monkeypatch, tmp_path, key):
+def test_missing_result(monkeypatch, tmp_path, key, fake_ngspice):
     output = re.sub(rf"^RESULT {key}=.*\n", "", RESULTS, flags=re.M)
-    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    folder = fake_ngspice(output)
     with pytest.raises(keeper.BenchError, match=f"no result {key}"):
         keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
 
 
-def test_complete_share_output_parses(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, SHARE_RESULTS)
+def test_complete_share_output_parses(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(SHARE_RESULTS)
     assert keeper.run_ngspice(folder, "deck.sp", keeper.SHARE_KEYS)[0] == SHARE_GOOD
 
 
 @pytest.mark.parametrize("key", keeper.SHARE_KEYS)
-def test_missing_share_result(monkeypatch, tmp_path, key):
+def test_missing_share_result(monkeypatch, tmp_path, key, fake_ngspice):
     output = re.sub(rf"^RESULT {key}=.*\n", "", SHARE_RESULTS, flags=re.M)
-    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    folder = fake_ngspice(output)
     with pytest.raises(keeper.BenchError, match=f"no result {key}"):
         keeper.run_ngspice(folder, "deck.sp", keeper.SHARE_KEYS)
 
 
 @pytest.mark.parametrize("line", ["RESULT y_peak=", "RESULT y_peak=inf", "RESULT y_peak=3.1mV"])
-def test_garbled_share_result(monkeypatch, tmp_path, line):
+def test_garbled_share_result(monkeypatch, tmp_path, line, fake_ngspice):
     output = re.sub(r"^RESULT y_peak=.*$", line, SHARE_RESULTS, flags=re.M)
-    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    folder = fake_ngspice(output)
     with pytest.raises(keeper.BenchError, match="y_peak"):
         keeper.run_ngspice(folder, "deck.sp", keeper.SHARE_KEYS)
 
 
 @pytest.mark.parametrize("line", ["RESULT delay=1.9e-10s", "RESULT delay=", "RESULT delay=nan", "RESULT delay 1.9e-10"])
-def test_garbled_result(monkeypatch, tmp_path, line):
+def test_garbled_result(monkeypatch, tmp_path, line, fake_ngspice):
     output = re.sub(r"^RESULT delay=.*$", line, RESULTS, flags=re.M)
-    folder = fake_ngspice(monkeypatch, tmp_path, output)
+    folder = fake_ngspice(output)
     with pytest.raises(keeper.BenchError, match="delay"):
         keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
 
 
-def test_nonzero_exit(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS, code=1)
+def test_nonzero_exit(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS, code=1)
     with pytest.raises(keeper.BenchError, match="exited with 1"):
         keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
 
 
-def test_unexpected_error_line(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS + "Error: measure  area_y  integ : out of interval\n")
+def test_unexpected_error_line(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS + "Error: measure  area_y  integ : out of interval\n")
     with pytest.raises(keeper.BenchError, match="area_y"):
         keeper.run_ngspice(folder, "deck.sp", keeper.KEEPER_KEYS)
 

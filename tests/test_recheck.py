@@ -249,18 +249,6 @@ def test_domino_ports_must_pair():
 
 # fake ngspice
 
-def fake_ngspice(monkeypatch, tmp_path, output, code=0):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "output").write_text(output)
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {tools / 'output'}\nexit {code}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    return folder
-
 
 def small_runs():
     return [recheck.Run(name, {}, 1.0, [("held", ""), ("", "let x = 1"), ("half", "")]) for name in ["one", "two"]]
@@ -273,33 +261,33 @@ def run_fake(folder):
     return recheck.run_ngspice(folder, folder / "deck.sp", small_runs())
 
 
-def test_complete_output_parses(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS)
+def test_complete_output_parses(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS)
     assert run_fake(folder) == {"one": {"held": 1e-4, "half": 1.2e-10}, "two": {"held": -2e-4, "half": 1.3e-10}}
 
 
 @pytest.mark.parametrize("line", RESULTS.splitlines())
-def test_missing_result_fails(monkeypatch, tmp_path, line):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS.replace(line + "\n", ""))
+def test_missing_result_fails(monkeypatch, tmp_path, line, fake_ngspice):
+    folder = fake_ngspice(RESULTS.replace(line + "\n", ""))
     with pytest.raises(recheck.RecheckError, match="no result"):
         run_fake(folder)
 
 
 @pytest.mark.parametrize("value", ["", "nan", "1.2e-10s", "inf", "1.2e-10 V"])
-def test_garbled_result_fails(monkeypatch, tmp_path, value):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS.replace("two half 1.3e-10", f"two half {value}"))
+def test_garbled_result_fails(monkeypatch, tmp_path, value, fake_ngspice):
+    folder = fake_ngspice(RESULTS.replace("two half 1.3e-10", f"two half {value}"))
     with pytest.raises(recheck.RecheckError, match="half|unreadable"):
         run_fake(folder)
 
 
-def test_repeated_result_fails(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS + "RESULT one held 3e-4\n")
+def test_repeated_result_fails(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS + "RESULT one held 3e-4\n")
     with pytest.raises(recheck.RecheckError, match="twice"):
         run_fake(folder)
 
 
-def test_ngspice_exit_code_fails(monkeypatch, tmp_path):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS, code=1)
+def test_ngspice_exit_code_fails(monkeypatch, tmp_path, fake_ngspice):
+    folder = fake_ngspice(RESULTS, code=1)
     with pytest.raises(recheck.RecheckError, match="exited with 1"):
         run_fake(folder)
 
@@ -307,8 +295,8 @@ def test_ngspice_exit_code_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("line", [" meas tran release when i(vy)=1e-05 cross=1 from=0.1n failed!",
                                   "Error: measure  release  when(WHEN) : out of interval",
                                   "doAnalyses: TRAN:  Timestep too small"])
-def test_ngspice_complaint_fails(monkeypatch, tmp_path, line):
-    folder = fake_ngspice(monkeypatch, tmp_path, RESULTS + line + "\n")
+def test_ngspice_complaint_fails(monkeypatch, tmp_path, line, fake_ngspice):
+    folder = fake_ngspice(RESULTS + line + "\n")
     with pytest.raises(recheck.RecheckError, match="ngspice reported"):
         run_fake(folder)
 
@@ -615,8 +603,8 @@ def test_main_prints_failures(monkeypatch, tmp_path, capsys, disable, failures):
     assert re.search(r"^worst_disable_error_pct = ", output, re.M)
 
 
-def test_main_fails_on_ngspice_exit(monkeypatch, tmp_path, capsys):
-    fake_ngspice(monkeypatch, tmp_path, "", code=3)
+def test_main_fails_on_ngspice_exit(monkeypatch, tmp_path, capsys, fake_ngspice):
+    fake_ngspice("", code=3)
     environ, liberty = tinv_inputs(tmp_path)
     assert recheck.main(["abwide_tinv_x2", "--liberty", str(liberty)], environ) == 2
     output = capsys.readouterr()
