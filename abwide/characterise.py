@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import liberty, ngspice, timing
+from .logic import Expression
 from .ngspice import Corner, SimulationError
 from .stimulus import (
     EVALUATE, START, Block, constant, edge_points, level, ramp, settle,
@@ -203,6 +204,9 @@ class CellCorner:
         slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
         blocks, keys = [], []
         for index, arc in enumerate(arcs):
+            # enable and disable arcs keep every state, which are few
+            if arc.kind != "combinational":
+                continue
             for edge in arc.edges:
                 for number, state in enumerate(arc.states[edge]):
                     tag = f"a{index}{edge[0]}s{number}"
@@ -301,7 +305,7 @@ class CellCorner:
     def off_capacitance(self, output):
         """Capacitance of a three-state output with its driver off."""
         disabled = self.library.disabled[output]
-        states = self.library.sample(lambda state: _both(self.library.accept_legal(state), disabled(state)),
+        states = self.library.sample(lambda state: timing.both(self.library.accept_legal(state), disabled(state)),
                                      count=2, forced=False)
         slew = timing.SLEWS[0] * 1e-9
         blocks, keys = [], []
@@ -367,7 +371,7 @@ class CellCorner:
             if disabled is None or not disabled(state):
                 lines.append(f".nodeset v(x{index}.{pin.lower()})={level(value, self.vdd):g}")
         for net, expression in self.cell.nodeset.items():
-            value = timing.Expression(expression)(known)
+            value = Expression(expression)(known)
             lines.append(f".nodeset v(x{index}.xdut.{net})={level(value, self.vdd):g}")
         return lines
 
@@ -494,52 +498,60 @@ def slowest_states(states, delays, count=KEPT_STATES):
     return [states[index] for index in order[:count]]
 
 
-def _both(first, second):
-    if first == 0 or second == 0:
-        return 0
-    return None if None in (first, second) else 1
-
-
 # whole cells
 
-def characterise(cell_corner, pool):
+def submit(cell_corner, pool):
+    """Start every job that needs no screening result; the tables follow in collect."""
     library = cell_corner.library
-    cell = cell_corner.cell
     arcs = library.arcs()
-
     by_pin = {}
     for arc in arcs:
         by_pin.setdefault(arc.related, []).append(arc)
-    screened = {pin: pool.submit(cell_corner.screen, pin, pin_arcs) for pin, pin_arcs in by_pin.items()
-                if any(len(arc.states[edge]) > KEPT_STATES for arc in pin_arcs for edge in arc.edges)}
-    capacitance = pool.submit(cell_corner.capacitance)
-    off = {output: pool.submit(cell_corner.off_capacitance, output) for output in cell.three_state}
-    leakage = pool.submit(cell_corner.leakage)
-    constraints = {}
+    plan = {
+        "corner": cell_corner,
+        "by_pin": by_pin,
+        "screened": {pin: pool.submit(cell_corner.screen, pin, pin_arcs) for pin, pin_arcs in by_pin.items()
+                     if any(arc.kind == "combinational" and len(arc.states[edge]) > KEPT_STATES
+                            for arc in pin_arcs for edge in arc.edges)},
+        "capacitance": pool.submit(cell_corner.capacitance),
+        "off": {output: pool.submit(cell_corner.off_capacitance, output) for output in cell_corner.cell.three_state},
+        "leakage": pool.submit(cell_corner.leakage),
+        "constraints": {},
+    }
     if library.clock:
         for arc in arcs:
             if arc.related == library.clock:
                 continue
             state = arc.states[arc.edges[0]][0]
             for kind in CONSTRAINT_SEARCH:
-                constraints[(arc.related, kind)] = pool.submit(cell_corner.constraint, arc.related, kind, state)
+                plan["constraints"][(arc.related, kind)] = pool.submit(cell_corner.constraint, arc.related, kind, state)
+    return plan
 
-    tables = []
-    for pin, pin_arcs in by_pin.items():
-        delays = screened[pin].result() if pin in screened else {}
+
+def tables(plan, pool):
+    cell_corner = plan["corner"]
+    found = []
+    for pin, pin_arcs in plan["by_pin"].items():
+        delays = plan["screened"][pin].result() if pin in plan["screened"] else {}
         for index, arc in enumerate(pin_arcs):
             for edge in arc.edges:
                 states = arc.states[edge]
                 if (index, edge) in delays:
                     states = slowest_states(states, delays[(index, edge)])
-                tables.append((arc, edge, pool.submit(cell_corner.table, arc, edge, states)))
+                found.append((arc, edge, pool.submit(cell_corner.table, arc, edge, states)))
+    return found
 
+
+def collect(plan, submitted):
+    cell_corner = plan["corner"]
+    library = cell_corner.library
+    cell = cell_corner.cell
     timing_groups = {}
-    for arc, edge, future in tables:
+    for arc, edge, future in submitted:
         group = timing_groups.setdefault((arc.related, arc.output, arc.kind), {
             "related": arc.related, "output": arc.output, "kind": arc.kind, "sense": arc.sense, "edges": {}})
         group["edges"][edge] = future.result()
-
+    off = plan["off"]
     return {
         "name": cell.name,
         "area": area(cell.name),
@@ -548,12 +560,12 @@ def characterise(cell_corner, pool):
                           "max_capacitance": cell.loads[-1],
                           "capacitance": off[pin].result() if pin in off else None}
                     for pin, function in cell.outputs.items()},
-        "capacitance": capacitance.result(),
+        "capacitance": plan["capacitance"].result(),
         "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
         "timing": list(timing_groups.values()),
         "constraints": [{"pin": pin, "related": library.clock, "kind": kind, "edge": CONSTRAINT_EDGE[kind],
-                         "value": future.result()} for (pin, kind), future in constraints.items()],
-        "leakage": leakage.result(),
+                         "value": future.result()} for (pin, kind), future in plan["constraints"].items()],
+        "leakage": plan["leakage"].result(),
     }
 
 
@@ -578,13 +590,18 @@ def main(argv=None):
             target = out / f"abwide_{corner.name}.lib"
             if target.exists():
                 target.unlink()
+        # every cell and corner is started before any table is collected, so no worker waits on one cell
         with ThreadPoolExecutor(args.jobs) as pool:
-            for corner in chosen:
-                cells = [characterise(CellCorner(libraries[name], corner), pool) for name in names]
-                out.mkdir(parents=True, exist_ok=True)
-                target = out / f"abwide_{corner.name}.lib"
-                target.write_text(liberty.write(f"abwide_{corner.name}", corner, cells))
-                print(f"wrote {target}")
+            plans = [(corner, submit(CellCorner(libraries[name], corner), pool)) for corner in chosen for name in names]
+            submitted = [(corner, plan, tables(plan, pool)) for corner, plan in plans]
+            cells = {corner.name: [] for corner in chosen}
+            for corner, plan, found in submitted:
+                cells[corner.name].append(collect(plan, found))
+        out.mkdir(parents=True, exist_ok=True)
+        for corner in chosen:
+            target = out / f"abwide_{corner.name}.lib"
+            target.write_text(liberty.write(f"abwide_{corner.name}", corner, cells[corner.name]))
+            print(f"wrote {target}")
     except (CharacteriseError, SimulationError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

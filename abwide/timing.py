@@ -226,7 +226,7 @@ class Library:
 
     def leakage_states(self, when):
         condition = Expression(when)
-        return self.sample(lambda state: _both(self.accept_legal(state), condition(state)))
+        return self.sample(lambda state: both(self.accept_legal(state), condition(state)))
 
     def capacitance_states(self, pin):
         fixed = {pin: 0}
@@ -237,7 +237,7 @@ class Library:
         return [_side(state, pin) for state in found]
 
 
-def _both(first, second):
+def both(first, second):
     if first == 0 or second == 0:
         return 0
     return None if None in (first, second) else 1
