@@ -1,3 +1,4 @@
+import functools
 import math
 from pathlib import Path
 
@@ -165,13 +166,19 @@ def test_precharge_form(text):
 
 # arcs and states
 
+@functools.cache
 def domino():
     _, libraries = characterise.read_config()
     return libraries["abwide_dmux8_x1"]
 
 
+@functools.cache
+def domino_arcs():
+    return domino().arcs()
+
+
 def test_domino_arcs():
-    arcs = {arc.related: arc for arc in domino().arcs()}
+    arcs = {arc.related: arc for arc in domino_arcs()}
     assert arcs["CK"].edges == ("rise", "fall")
     assert arcs["D3"].edges == ("rise",)
     assert arcs["S3"].sense == "positive_unate"
@@ -267,3 +274,38 @@ def test_garbled_liberty(text):
     with pytest.raises(liberty.LibertyError):
         library = liberty.read(text)
         liberty.values(library.groups[0])
+
+
+# constraint searches
+
+def constraint_result(fake_ngspice, tmp_path, kind, output):
+    fake_ngspice(output)
+    corner = characterise.CellCorner(domino(), TYPICAL, netlist=CASES / "abwide_dmux8_x1.spice", runs=tmp_path / "runs")
+    arc = next(arc for arc in domino_arcs() if arc.related == "D0")
+    return corner.constraint("D0", kind, arc.states["rise"][0])
+
+
+FOUND = "RESULT works_end 1\nRESULT fails_end 0\nRESULT steps 8\nRESULT found 1e-10\n"
+
+
+@pytest.mark.parametrize("kind, value", [
+    ("setup_falling", 0.102), ("hold_falling", 0.102), ("hold_rising", 0.102), ("setup_rising", -0.098)])
+def test_constraint_value_moves_towards_the_working_end(fake_ngspice, tmp_path, kind, value):
+    assert constraint_result(fake_ngspice, tmp_path, kind, FOUND) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("change", [("works_end 1", "works_end 0"), ("fails_end 0", "fails_end 1")])
+def test_constraint_range_must_hold_the_boundary(fake_ngspice, tmp_path, change):
+    with pytest.raises(characterise.CharacteriseError, match="does not hold the boundary"):
+        constraint_result(fake_ngspice, tmp_path, "setup_falling", FOUND.replace(*change))
+
+
+@pytest.mark.parametrize("steps", ["7", "9"])
+def test_constraint_search_takes_eight_steps(fake_ngspice, tmp_path, steps):
+    with pytest.raises(characterise.CharacteriseError, match="steps"):
+        constraint_result(fake_ngspice, tmp_path, "hold_rising", FOUND.replace("steps 8", f"steps {steps}"))
+
+
+def test_constraint_missing_result(fake_ngspice, tmp_path):
+    with pytest.raises(SimulationError, match="no result found"):
+        constraint_result(fake_ngspice, tmp_path, "hold_rising", FOUND.replace("RESULT found 1e-10\n", ""))
