@@ -4,8 +4,8 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, and we plan for 55.
 Each stage of ``.ci/run`` prints its own wall time as ``== stage NAME: N s``.
 The times below come from one run of ``.ci/run`` on a clean clone of commit
-6180af4, with an empty HOME and limited to 2 cores by ``taskset -c 0,1``. The
-whole run took 51 s.
+5fa2f22, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
+whole run took 10 minutes 41 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,66 @@ whole run took 51 s.
      - What it runs now
    * - apt-packages
      - part of 3 min
-     - 0
+     - 1
      - nothing was missing on this machine, so apt-get was not called
    * - python-packages
      - part of 3 min
-     - 18
+     - 25
      - the venv with gdstk and pytest
    * - unit-tests
      - part of 3 min
-     - 2
-     - 97 tests
+     - 13
+     - 339 tests
    * - views
      - 1 min
-     - 1
+     - 0
      - GDS and LEF of the seven cells
+   * - extraction
+     - 2 min
+     - 5
+     - ``signoff extract`` on the seven cells
+   * - liberty
+     - 12 min
+     - 411
+     - both corners of abwide_inv_x1, abwide_tinv_x2 and abwide_dmux8_x1,
+       two workers
+   * - verilog
+     - part of 1 min
+     - 0
+     - specify blocks from the committed typical Liberty
    * - signoff
      - 23 min
-     - 30
-     - drc, abutment, lvs, pex, lef, original, rebuilt and the one fault
+     - 187
+     - every check but routed, the two recheck benches at both corners and the
+       two faults
 
-The extraction, Liberty, study and slice stages do not exist yet, so their
-budget lines (2, 12, 6 and 8 minutes) are not measured. In the signoff stage,
-logic, liberty and arcs stop at once because there is no Liberty file, and
-routed stops because there is no routed block, so the 30 s does not include
-the simulations that those checks will run.
+The study and slice stages do not exist yet, so their budget lines (6 and 8
+minutes) are not measured. Routed stops at once because there is no routed
+block.
+
+Liberty stage
+-------------
+
+The characteriser runs these transients at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transients a corner
+     - Of which in constraint searches
+   * - abwide_inv_x1
+     - 52
+     - 0
+   * - abwide_tinv_x2
+     - 122
+     - 0
+   * - abwide_dmux8_x1
+     - 1,292
+     - 640
+
+The 64 searches of abwide_dmux8_x1 take 10 transients each (two ends and 8
+bisection steps) and about half of the stage's time. abwide_smux16_x1 has 32
+select and data pins against 16, so with the same grids it will add about
+twice the dmux8 figure, which still fits the 12 minutes but leaves little for
+the later cells.

@@ -155,7 +155,5 @@ three-state form, and each pair of checks becomes one ``$setuphold``.
 Time
 ----
 
-A run of both corners holds 2,932 transients: 1,292 a corner for
-abwide_dmux8_x1 (640 of them in its 64 constraint searches), 122 for
-abwide_tinv_x2 and 52 for abwide_inv_x1. The measured stage time on two cores
-is in the CI budget document.
+The transient count of each cell and the measured stage time on two cores are
+in the CI budget document.

@@ -129,10 +129,9 @@ passes.
        line, and the total is planned at 55 minutes.
      - Covered for the cells built so far. The characteriser runs one
        ngspice process per pin, arc and corner, with 5 x 5 tables and 4 x 4
-       for the domino select and data pins. abwide_dmux8_x1 takes 1,292
-       transients a corner, 640 of them in its 64 constraint searches. The
-       measured stage time is in the CI budget document. abwide_smux16_x1 will
-       add about twice the dmux8 figure.
+       for the domino select and data pins. The transient counts and the
+       measured stage time (411 s on 2 cores) are in the CI budget document.
+       abwide_smux16_x1 will add about twice the dmux8 figure.
 
    * - F8. Late data on unselected split branches charges A1
      - Branches 0 to 6 are read in turn with data 0, which leaves their
