@@ -10,7 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# a run may not take longer than this many simulated transients of a wide cell
+# hang guard in seconds, far above the longest run; searches stop by their step count
 TIMEOUT = 900
 
 RESULT = re.compile(r"^RESULT (\S+) (\S+)$")
