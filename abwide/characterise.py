@@ -117,16 +117,17 @@ class CellCorner:
     def loads_for(self, pin):
         return timing.LOADS_DOMINO if self._precharged(pin) else self.cell.loads
 
-    def deck(self, name, blocks, driven=(), extra=()):
+    def deck(self, name, control, driven=(), extra=()):
         title = f"{self.cell.name} {name}, {self.corner.name}"
         lines = ngspice.header(title, self.corner, self.netlist, self.cell.name, self.ports,
                                self.cell.inputs, self.cell.outputs, driven)
         lines += list(extra)
-        lines += [".control", "set num_threads=1", *(block.text() for block in blocks), "quit", ".endc", ".end"]
+        lines += [".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def run(self, name, blocks, driven=(), extra=()):
-        return ngspice.run(self.folder / name, self.deck(name, blocks, driven, extra))
+        control = [block.text() for block in blocks]
+        return ngspice.run(self.folder / name, self.deck(name, control, driven, extra))
 
     # stimulus
 
@@ -138,24 +139,18 @@ class CellCorner:
             else:
                 block.waveform(pin, constant(state[pin], self.vdd))
 
-    def _start(self, state, related):
-        """When the related edge starts: a precharge cell evaluates first if its clock is high."""
+    def _evaluates_first(self, state, related):
+        """A precharge cell whose clock is high in the state evaluates before the related edge."""
         clock = self.library.clock
-        if clock and related != clock and state.get(clock):
-            return EVALUATE
-        return START
-
-    def _clock_edge(self, block, state, related):
-        clock = self.library.clock
-        if clock and related != clock and state.get(clock):
-            block.waveform(clock, edge_points(START, timing.SLEWS_DOMINO[0] * 1e-9, True, self.vdd))
+        return bool(clock) and related != clock and bool(state.get(clock))
 
     def arc_block(self, tag, arc, edge, state, slew, load):
         """One transient of an arc at a slew in ns and a load in pF."""
         slew *= 1e-9
         block = Block(tag, self.vdd)
         rising_input = input_rises(arc, edge)
-        start = self._start(state, arc.related)
+        evaluates = self._evaluates_first(state, arc.related)
+        start = EVALUATE if evaluates else START
         points = edge_points(start, slew, rising_input, self.vdd)
         settling = settle(load, max(self.loads_for(arc.related)))
         if arc.related == self.library.clock and not rising_input:
@@ -165,7 +160,8 @@ class CellCorner:
             start = rise + settling
             points = [(0.0, 0.0), (START, 0.0), (rise, self.vdd)] + edge_points(start, slew, False, self.vdd)[1:]
         self._inputs(block, state, arc.related, points)
-        self._clock_edge(block, state, arc.related)
+        if evaluates:
+            block.waveform(self.library.clock, edge_points(START, timing.SLEWS_DOMINO[0] * 1e-9, True, self.vdd))
         block.load(arc.output, load)
         stop = start + ramp(slew) + settling
         if arc.kind == "three_state_enable":
@@ -211,10 +207,10 @@ class CellCorner:
                 for number, state in enumerate(arc.states[edge]):
                     tag = f"a{index}{edge[0]}s{number}"
                     blocks.append(self.arc_block(tag, arc, edge, state, slew, load))
-                    keys.append((index, edge, number, f"{tag}_delay"))
+                    keys.append((index, edge, f"{tag}_delay"))
         results = self.run(f"screen_{pin}", blocks)
         delays = {}
-        for index, edge, number, name in keys:
+        for index, edge, name in keys:
             delays.setdefault((index, edge), []).append(ngspice.expect(results, [name], pin)[0])
         return delays
 
@@ -443,11 +439,7 @@ class CellCorner:
                   'echo "RESULT works_end $works_end"', 'echo "RESULT fails_end $fails_end"',
                   'echo "RESULT steps $&step"', 'echo "RESULT found $&good"']
         name = f"{kind}_{pin}"
-        title = f"{self.cell.name} {name}, {self.corner.name}"
-        header = ngspice.header(title, self.corner, self.netlist, self.cell.name, self.ports,
-                                self.cell.inputs, self.cell.outputs)
-        deck = "\n".join([*header, ".control", "set num_threads=1", *lines, "quit", ".endc", ".end"]) + "\n"
-        results = ngspice.run(self.folder / name, deck)
+        results = ngspice.run(self.folder / name, self.deck(name, lines))
         works_end, fails_end, steps, found = ngspice.expect(results, ["works_end", "fails_end", "steps", "found"], name)
         if works_end != 1 or fails_end != 0:
             raise CharacteriseError(f"{self.cell.name} {name} at {self.corner.name}: the search range does not "

@@ -82,9 +82,6 @@ class Block:
     def charge(self, what, source, start, stop):
         return self.measure(what, f"integ i({source}) from={start:.6g} to={stop:.6g}")
 
-    def echo(self, name):
-        self.names.append(name)
-
     def text(self):
         echoes = [f'echo "RESULT {name} $&{name}"' for name in self.names]
         return "\n".join([f"* {self.tag}", *self.lines, *echoes, "destroy all"])

@@ -85,9 +85,6 @@ class Library:
         if clock and clock not in cell.inputs:
             raise ValueError(f"{cell.name}: precharge clock {clock} is not an input")
 
-    def is_legal(self, state):
-        return self.legal is None or self.legal(state) != 0
-
     def outputs(self, state):
         return {pin: function(state) for pin, function in self.functions.items()}
 
