@@ -8,9 +8,9 @@ from pathlib import Path
 import gdstk
 
 from . import lef
-from .cells import core, dmux, tinv
+from .cells import core, dmux, smux, tinv
 
-CELLS = {**core.CELLS, **tinv.CELLS, **dmux.CELLS}
+CELLS = {**core.CELLS, **tinv.CELLS, **dmux.CELLS, **smux.CELLS}
 
 # fixed timestamp so that a rebuilt GDS compares byte for byte
 EPOCH = datetime.datetime(2000, 1, 1)

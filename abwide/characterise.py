@@ -65,12 +65,49 @@ def read_config(path=CONFIG):
     settings = {entry["name"]: entry for entry in data.get("cell", [])}
     cells = {}
     for name in data.get("library", {}).get("cells", []):
+        if "bench" in settings.get(name, {}):
+            cells[name] = None
+            continue
         if name not in timing.CELLS:
             continue
         entry = settings.get(name, {})
         cells[name] = timing.Library(timing.CELLS[name], clock_of(entry.get("precharge", "")),
                                      entry.get("legal", ""))
     return corners, cells
+
+
+def bias_cell(name, corner, netlist=None, runs=RUNS):
+    """Area and supply power of a cell that has no logic, such as the keeper bias abwide_lkref."""
+    netlist = Path(netlist or EXTRACTED / f"{name}.spice")
+    ports = ngspice.subckt_ports(netlist, name)
+    signals = [port for port in ports if port not in ("VDD", "VSS")]
+    nodes = " ".join(ngspice.node(port) for port in ports)
+    deck = "\n".join([
+        f"* {name} leakage, {corner.name}",
+        *ngspice.models(corner),
+        f".temp {corner.temp:g}",
+        f".include {netlist.resolve()}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+        f"xdut {nodes} {name}",
+        ".control", "set num_threads=1", "op",
+        "let power = v(vdd) * -i(vvdd)",
+        'echo "RESULT power $&power"',
+        "quit", ".endc", ".end",
+    ]) + "\n"
+    power = ngspice.expect(ngspice.run(Path(runs) / corner.name / name / "leakage", deck), ["power"], name)[0]
+    return {
+        "name": name,
+        "area": area(name),
+        "inputs": (),
+        "outputs": {pin: {"function": "", "three_state": "", "max_capacitance": None, "capacitance": None}
+                    for pin in signals},
+        "capacitance": {},
+        "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
+        "timing": [],
+        "constraints": [],
+        "leakage": [("", power * 1e12)],
+    }
 
 
 def clock_of(precharge):
@@ -107,6 +144,36 @@ class CellCorner:
         if missing:
             raise CharacteriseError(f"{self.netlist}: no port {' '.join(sorted(missing))}")
         self.folder = Path(runs) / corner.name / self.cell.name
+        self.includes, self.instances = [], []
+        for pin, fixture in self.cell.bias.items():
+            if pin not in self.ports:
+                raise CharacteriseError(f"{self.netlist}: no port {pin}")
+            include, instance = ngspice.bias_lines(pin, fixture, self.netlist.parent / f"{fixture}.spice")
+            self.includes.append(include)
+            self.instances.append(instance)
+        self.levels = {}
+
+    def bias_levels(self):
+        """The DC level that each bias cell sets on its pin, from one operating point of the cell alone."""
+        if self.levels or not self.cell.bias:
+            return self.levels
+        nodes = [ngspice.node(pin) for pin in self.cell.bias]
+        deck = "\n".join([
+            f"* {self.cell.name} bias levels, {self.corner.name}",
+            *ngspice.models(self.corner),
+            f".temp {self.corner.temp:g}",
+            *self.includes,
+            f"vvdd vdd 0 {self.vdd:g}",
+            "vvss vss 0 0",
+            *self.instances,
+            ".control", "set num_threads=1", "op",
+            *[f'echo "RESULT {node} $&v({node})"' for node in nodes],
+            "quit", ".endc", ".end",
+        ]) + "\n"
+        results = ngspice.run(self.folder / "bias_levels", deck)
+        values = ngspice.expect(results, nodes, "bias_levels")
+        self.levels = dict(zip(self.cell.bias, values))
+        return self.levels
 
     def _precharged(self, pin):
         return bool(self.library.clock) and pin != self.library.clock
@@ -119,8 +186,12 @@ class CellCorner:
 
     def deck(self, name, control, driven=(), extra=()):
         title = f"{self.cell.name} {name}, {self.corner.name}"
+        # A transient drives each bias pin from a source at its bias cell's DC level, which
+        # saves the bias cell's devices in every step; its kick on the pin is a few mV.
+        fixture = [f"v_{ngspice.node(pin)} {ngspice.node(pin)} 0 {level:.6g}"
+                   for pin, level in self.bias_levels().items() if pin not in driven]
         lines = ngspice.header(title, self.corner, self.netlist, self.cell.name, self.ports,
-                               self.cell.inputs, self.cell.outputs, driven)
+                               self.cell.inputs, self.cell.outputs, driven, fixture)
         lines += list(extra)
         lines += [".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -152,12 +223,13 @@ class CellCorner:
         evaluates = self._evaluates_first(state, arc.related)
         start = EVALUATE if evaluates else START
         points = edge_points(start, slew, rising_input, self.vdd)
-        settling = settle(load, max(self.loads_for(arc.related)))
+        largest = max(self.loads_for(arc.related))
+        settling = settle(load, largest, self.cell.settle)
         if arc.related == self.library.clock and not rising_input:
             # The clock falls only after an evaluation, so the middle nodes hold what
             # a real cycle leaves on them and not the levels of a DC solution.
             rise = START + ramp(timing.SLEWS_DOMINO[0] * 1e-9)
-            start = rise + settling
+            start = rise + settle(load, largest, self.cell.settle)
             points = [(0.0, 0.0), (START, 0.0), (rise, self.vdd)] + edge_points(start, slew, False, self.vdd)[1:]
         self._inputs(block, state, arc.related, points)
         if evaluates:
@@ -289,6 +361,29 @@ class CellCorner:
         results = self.run("capacitance", blocks)
         return self._capacitances(keys, results, "capacitance")
 
+    def bias_capacitance(self):
+        """Charge over swing of each bias pin, driven in place of its fixture, in precharge with every input low."""
+        slew = timing.SLEWS[0] * 1e-9
+        state = {pin: 0 for pin in self.cell.inputs}
+        blocks, keys = [], []
+        for pin in self.cell.bias:
+            for rising in (True, False):
+                tag = f"{pin.lower()}{'r' if rising else 'f'}"
+                block = Block(tag, self.vdd)
+                self._inputs(block, state)
+                block.waveform(pin, edge_points(START, slew, rising, self.vdd))
+                for output in self.cell.outputs:
+                    block.load(output, self.cell.loads[0])
+                stop = START + ramp(slew) + 0.4e-9
+                block.transient(stop, slew)
+                block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
+                blocks.append(block)
+                keys.append((pin, rising, f"{tag}_charge"))
+        if not blocks:
+            return {}
+        results = self.run("bias_capacitance", blocks, driven=tuple(self.cell.bias))
+        return self._capacitances(keys, results, "bias_capacitance")
+
     def _capacitances(self, keys, results, name):
         found = {}
         for pin, rising, key in keys:
@@ -341,9 +436,10 @@ class CellCorner:
             control.append(f'echo "RESULT p{number} $&p{number}"')
         deck = "\n".join([
             f"* {self.cell.name} leakage, {self.corner.name}",
-            f".lib cornerMOSlv.lib mos_{self.corner.process}",
+            *ngspice.models(self.corner),
             f".temp {self.corner.temp:g}",
             f".include {self.netlist.resolve()}",
+            *self.includes,
             *lines,
             ".control", "set num_threads=1", *control, "quit", ".endc", ".end",
         ]) + "\n"
@@ -360,6 +456,7 @@ class CellCorner:
         lines = [f".subckt state{index}", f"vvdd vdd 0 {self.vdd:g}", "vvss vss 0 0"]
         for pin in self.cell.inputs:
             lines.append(f"v_{pin.lower()} {pin.lower()} 0 {level(state[pin], self.vdd):g}")
+        lines += self.instances
         lines.append(f"xdut {' '.join(ngspice.node(port) for port in self.ports)} {self.cell.name}")
         lines += [".ends", f"x{index} state{index}"]
         for pin, value in outputs.items():
@@ -378,8 +475,8 @@ class CellCorner:
         clock = self.library.clock
         output = next(iter(self.cell.outputs))
         edge_ramp = ramp(timing.CONSTRAINT_SLEW * 1e-9)
-        clock_fall = CLOCK_RISE + timing.EVALUATION * 1e-9
-        works, fails, rising = CONSTRAINT_SEARCH[kind]
+        clock_fall = CLOCK_RISE + self.cell.evaluation * 1e-9
+        works, fails, rising = search_range(kind, self.cell.evaluation * 1e-9)
         lines = []
 
         def attempt(tag, offset):
@@ -453,13 +550,19 @@ class CellCorner:
         return value * 1e9
 
 
-# offsets in seconds: the end that works, the end that fails, whether the pin rises
+# offsets in seconds: the end that works, the end that fails, whether the pin rises;
+# None stands for the CK high time less 0.2 ns, the end that lets the cell evaluate
 CONSTRAINT_SEARCH = {
-    "setup_falling": (0.8e-9, -0.2e-9, True),
+    "setup_falling": (None, -0.2e-9, True),
     "hold_falling": (0.4e-9, -0.8e-9, True),
     "setup_rising": (-0.25e-9, 0.8e-9, False),
-    "hold_rising": (0.8e-9, -0.25e-9, False),
+    "hold_rising": (None, -0.25e-9, False),
 }
+
+
+def search_range(kind, evaluation):
+    works, fails, rising = CONSTRAINT_SEARCH[kind]
+    return (evaluation - 0.2e-9 if works is None else works), fails, rising
 CONSTRAINT_EDGE = {"setup_falling": "rise", "hold_falling": "rise", "setup_rising": "fall", "hold_rising": "fall"}
 
 
@@ -495,6 +598,8 @@ def slowest_states(states, delays, count=KEPT_STATES):
 def submit(cell_corner, pool):
     """Start every job that needs no screening result; the tables follow in collect."""
     library = cell_corner.library
+    # the bias levels come first, so that no two jobs run them at once
+    cell_corner.bias_levels()
     arcs = library.arcs()
     by_pin = {}
     for arc in arcs:
@@ -506,18 +611,43 @@ def submit(cell_corner, pool):
                      if any(arc.kind == "combinational" and len(arc.states[edge]) > KEPT_STATES
                             for arc in pin_arcs for edge in arc.edges)},
         "capacitance": pool.submit(cell_corner.capacitance),
+        "bias_capacitance": pool.submit(cell_corner.bias_capacitance),
         "off": {output: pool.submit(cell_corner.off_capacitance, output) for output in cell_corner.cell.three_state},
         "leakage": pool.submit(cell_corner.leakage),
         "constraints": {},
     }
     if library.clock:
+        searched = searched_pins(cell_corner.cell)
         for arc in arcs:
-            if arc.related == library.clock:
+            if arc.related == library.clock or arc.related not in searched:
                 continue
             state = arc.states[arc.edges[0]][0]
             for kind in CONSTRAINT_SEARCH:
                 plan["constraints"][(arc.related, kind)] = pool.submit(cell_corner.constraint, arc.related, kind, state)
     return plan
+
+
+def searched_pins(cell):
+    """Every input whose setup and hold are searched: all but the unsearched members of shared groups."""
+    skipped = set()
+    for members, searched in cell.shared:
+        if not set(searched) <= set(members):
+            raise CharacteriseError(f"{cell.name}: searched pins {' '.join(searched)} are not in their group")
+        skipped |= set(members) - set(searched)
+    return set(cell.inputs) - skipped
+
+
+def shared_constraints(cell, values):
+    """Each pin's constraints, an unsearched pin taking the largest of its group's searched pins."""
+    found = dict(values)
+    for members, searched in cell.shared:
+        for kind in {kind for _, kind in values}:
+            measured = [values[(pin, kind)] for pin in searched if (pin, kind) in values]
+            if len(measured) != len(searched):
+                raise CharacteriseError(f"{cell.name}: no {kind} for every pin of {' '.join(searched)}")
+            for pin in members:
+                found[(pin, kind)] = max(measured)
+    return found
 
 
 def tables(plan, pool):
@@ -544,19 +674,24 @@ def collect(plan, submitted):
             "related": arc.related, "output": arc.output, "kind": arc.kind, "sense": arc.sense, "edges": {}})
         group["edges"][edge] = future.result()
     off = plan["off"]
+    measured = {key: future.result() for key, future in plan["constraints"].items()}
+    # pins in the cell's input order, as before sharing
+    shared = shared_constraints(cell, measured)
+    constraints = {(pin, kind): shared[(pin, kind)] for pin in cell.inputs for kind in CONSTRAINT_SEARCH
+                   if (pin, kind) in shared}
     return {
         "name": cell.name,
         "area": area(cell.name),
-        "inputs": cell.inputs,
+        "inputs": (*cell.inputs, *cell.bias),
         "outputs": {pin: {"function": function, "three_state": cell.three_state.get(pin, ""),
                           "max_capacitance": cell.loads[-1],
                           "capacitance": off[pin].result() if pin in off else None}
                     for pin, function in cell.outputs.items()},
-        "capacitance": plan["capacitance"].result(),
+        "capacitance": {**plan["capacitance"].result(), **plan["bias_capacitance"].result()},
         "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
         "timing": list(timing_groups.values()),
         "constraints": [{"pin": pin, "related": library.clock, "kind": kind, "edge": CONSTRAINT_EDGE[kind],
-                         "value": future.result()} for (pin, kind), future in plan["constraints"].items()],
+                         "value": value} for (pin, kind), value in constraints.items()],
         "leakage": plan["leakage"].result(),
     }
 
@@ -583,12 +718,15 @@ def main(argv=None):
             if target.exists():
                 target.unlink()
         # every cell and corner is started before any table is collected, so no worker waits on one cell
+        timed = [name for name in names if libraries[name] is not None]
         with ThreadPoolExecutor(args.jobs) as pool:
-            plans = [(corner, submit(CellCorner(libraries[name], corner), pool)) for corner in chosen for name in names]
+            plans = [(corner, submit(CellCorner(libraries[name], corner), pool)) for corner in chosen for name in timed]
             submitted = [(corner, plan, tables(plan, pool)) for corner, plan in plans]
             cells = {corner.name: [] for corner in chosen}
             for corner, plan, found in submitted:
                 cells[corner.name].append(collect(plan, found))
+            for corner in chosen:
+                cells[corner.name] += [bias_cell(name, corner) for name in names if libraries[name] is None]
         out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:
             target = out / f"abwide_{corner.name}.lib"

@@ -47,6 +47,7 @@ class Cell:
     directions: dict = field(default_factory=dict)
     cell_class: str = "CORE"
     order: tuple = ()
+    pin_layers: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -62,11 +63,15 @@ class Cell:
     def metal(self, x0, y0, x1, y1, net):
         return self.rect("Metal1.drawing", x0, y0, x1, y1, net)
 
-    def pin(self, net, box, direction):
-        """Mark a Metal1 box as the pin of a net; the label sits at its centre."""
-        self.rect("Metal1.pin", *box, net=net)
+    def pin(self, net, box, direction, layer="Metal1"):
+        """Mark a metal box as the pin of a net; the label sits at its centre."""
+        self.rect(f"{layer}.pin", *box, net=net)
         self.pins.setdefault(net, []).append(box)
         self.directions[net] = direction
+        self.pin_layers[net] = layer
+
+    def pin_layer(self, net):
+        return self.pin_layers.get(net, "Metal1")
 
     def to_gds(self):
         cell = gdstk.Cell(self.name)
@@ -74,8 +79,10 @@ class Cell:
             layer, datatype = LAYERS[shape.layer]
             x0, y0, x1, y1 = shape.box
             cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-        layer, datatype = LAYERS["Metal1.text"]
         for net, boxes in self.pins.items():
+            # Metal1 labels keep the text purpose, a Metal2 pin carries its label on the pin purpose
+            text = "Metal1.text" if self.pin_layer(net) == "Metal1" else f"{self.pin_layer(net)}.pin"
+            layer, datatype = LAYERS[text]
             x0, y0, x1, y1 = boxes[0]
             cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer, texttype=datatype))
         return cell
@@ -202,3 +209,145 @@ def to_rail(cell, strip_, net):
     rail = VSS_Y if net == "VSS" else VDD_Y
     for x in strip_.columns.get(net, []):
         column_to(cell, strip_, net, x, rail)
+
+
+# Via1 landing with Metal1 endcaps across x and the M1.d area, room for a Cont under it
+VIA = R["V1.a"]
+VIA_PAD_X = snap(VIA + 2 * R["V1.c1"])
+VIA_PAD_Y = max(VIA + 2 * R["V1.c"], snap(math.ceil(R["M1.d"] / VIA_PAD_X / 0.01) * 0.01))
+
+# smallest contacted diffusion, and the distance from a narrower gate to its contacts
+COLUMN_HEIGHT = snap(CONTACT + 2 * R["Cnt.c"])
+NARROW_TO_COLUMN = max(R["Cnt.f"], R["Gat.d"] + R["Cnt.c"])
+
+
+def via1(cell, x, y, net, poly=False):
+    """Via1 on a Metal1 landing, with a Cont to poly under it if asked; returns the Metal1 box."""
+    h = VIA / 2
+    cell.rect("Via1.drawing", x - h, y - h, x + h, y + h)
+    if poly:
+        poly_pad(cell, x, y)
+    return cell.metal(x - VIA_PAD_X / 2, y - VIA_PAD_Y / 2, x + VIA_PAD_X / 2, y + VIA_PAD_Y / 2, net)
+
+
+@dataclass
+class Row:
+    """Transistors along one diffusion, each gate with its own width."""
+    edge: float
+    up: bool
+    left: float
+    right: float
+    columns: dict
+    gates: list
+    heights: list
+
+    def span(self, height):
+        """Bottom and top of a part of the diffusion this tall."""
+        far = self.edge + height if self.up else self.edge - height
+        return (snap(min(self.edge, far)), snap(max(self.edge, far)))
+
+    @property
+    def bottom(self):
+        return min(self.span(h)[0] for h in self.heights)
+
+    @property
+    def top(self):
+        return max(self.span(h)[1] for h in self.heights)
+
+
+def column(net, x=None, low=None, high=None):
+    """A contacted column; low and high bound its contacts."""
+    return ("c", net, x, (low, high))
+
+
+def channel(net, width, length=GATE_LENGTH, x=None):
+    return ("g", net, width, length, x)
+
+
+def row(cell, items, left, edge, up=True, draw=True):
+    """Draw a diffusion of columns and gates, all aligned on one edge.
+
+    A column is as tall as its widest neighbour and at least one contact; a
+    gate narrower than a column beside it keeps Gat.d from that column's
+    diffusion. Gates that follow each other share uncontacted diffusion and
+    must be equally wide. With draw false only the places are worked out.
+    """
+    kinds = [item[0] for item in items]
+    if kinds[0] != "c" or kinds[-1] != "c" or any(a == b == "c" for a, b in zip(kinds, kinds[1:])):
+        raise ValueError(f"{cell.name}: a row starts and ends with a column and has a gate between columns")
+    heights = []
+    for i, item in enumerate(items):
+        if item[0] == "c":
+            near = [items[j][2] for j in (i - 1, i + 1) if 0 <= j < len(items)]
+            heights.append(max([COLUMN_HEIGHT] + near))
+        else:
+            if item[2] < R["Act.a"] - 1e-9:
+                raise ValueError(f"{cell.name}: gate {item[1]} is {item[2]} um wide, under Act.a")
+            if i > 0 and items[i - 1][0] == "g" and abs(items[i - 1][2] - item[2]) > 1e-9:
+                raise ValueError(f"{cell.name}: gates {items[i - 1][1]} and {item[1]} share diffusion but differ in width")
+            heights.append(item[2])
+
+    x = left
+    centres = []
+    for i, item in enumerate(items):
+        if item[0] == "c":
+            if i == 0:
+                centre = left + EDGE_TO_COLUMN
+            else:
+                gap = R["Cnt.f"] if heights[i] <= items[i - 1][2] + 1e-9 else NARROW_TO_COLUMN
+                centre = x + gap + CONTACT / 2
+            wanted = item[2]
+            half = CONTACT / 2
+        else:
+            length = item[3]
+            if items[i - 1][0] == "g":
+                gap = R["Gat.b"]
+            else:
+                gap = R["Cnt.f"] if heights[i - 1] <= item[2] + 1e-9 else NARROW_TO_COLUMN
+            centre = x + gap + length / 2
+            wanted = item[4]
+            half = length / 2
+        if wanted is not None:
+            if wanted < centre - 1e-9:
+                raise ValueError(f"{cell.name}: {item[1]} wanted at {wanted:.3f}, earliest {centre:.3f}")
+            centre = wanted
+        centre = snap(centre)
+        centres.append(centre)
+        x = centre + half
+
+    result = Row(edge, up, snap(centres[0] - EDGE_TO_COLUMN), snap(centres[-1] + EDGE_TO_COLUMN), {}, [], heights)
+    for i, item in enumerate(items):
+        centre = centres[i]
+        y0, y1 = result.span(heights[i])
+        if item[0] == "c":
+            result.columns.setdefault(item[1], []).append(centre)
+            if not draw:
+                continue
+            low, high = y0 + R["Cnt.c"], y1 - R["Cnt.c"]
+            if item[3][0] is not None:
+                low = max(low, item[3][0])
+            if item[3][1] is not None:
+                high = min(high, item[3][1])
+            if high - low < CONTACT - 1e-9:
+                raise ValueError(f"{cell.name}: no room for a contact in column {item[1]}")
+            ys = contact_row(low, high)
+            for y in ys:
+                contact(cell, centre, y)
+            cell.metal(centre - M1_WIDTH / 2, ys[0] - CONTACT / 2 - M1_END,
+                       centre + M1_WIDTH / 2, ys[-1] + CONTACT / 2 + M1_END, item[1])
+            cell.rect("Activ.drawing", centre - EDGE_TO_COLUMN, y0, centre + EDGE_TO_COLUMN, y1)
+        else:
+            result.gates.append((item[1], centre, item[3], item[2]))
+            if draw:
+                cell.rect("Activ.drawing", centres[i - 1], y0, centres[i + 1], y1)
+    return result
+
+
+def row_gate(cell, row_, index, low=None, high=None):
+    """Poly of one gate of a row: Gat.c past its own diffusion, or on to low and high."""
+    net, x, length, width = row_.gates[index]
+    y0, y1 = row_.span(width)
+    bottom = y0 - R["Gat.c"] if low is None else min(low, y0 - R["Gat.c"])
+    top = y1 + R["Gat.c"] if high is None else max(high, y1 + R["Gat.c"])
+    gate(cell, x, bottom, top, length)
+    return x

@@ -55,13 +55,18 @@ def macro(cell):
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT"]
-        lines += _layers([s for s in cell.shapes if s.net == net and s.layer in LAYER_NAMES])
+        lines += _layers([s for s in cell.shapes if _on_pin(cell, s) and s.net == net])
         lines += ["    END", f"  END {net}"]
-    obstruction = [s for s in cell.shapes if s.layer in LAYER_NAMES and s.net not in cell.pins]
+    obstruction = [s for s in cell.shapes if s.layer in LAYER_NAMES and not _on_pin(cell, s)]
     if obstruction:
         lines += ["  OBS"] + _layers(obstruction) + ["  END"]
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def _on_pin(cell, shape):
+    """Whether a shape belongs to its net's pin: on the pin's own metal. Drops to other metals are obstructions."""
+    return shape.net in cell.pins and shape.layer == f"{cell.pin_layer(shape.net)}.drawing"
 
 
 def _layers(shapes):

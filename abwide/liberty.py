@@ -116,8 +116,10 @@ def write_cell(cell, constraint_slew):
     lines = [f"  cell ({cell['name']}) {{",
              f"    area : {number(cell['area'])};",
              f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};"]
+    # a cell without logic has one leakage figure and no state
     for when, value in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        if when:
+            lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
 
     for pin in cell["inputs"]:
         capacitance = cell["capacitance"][pin]
@@ -140,7 +142,9 @@ def write_cell(cell, constraint_slew):
         lines.append("    }")
 
     for pin, output in cell["outputs"].items():
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{output["function"]}";']
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if output["function"]:
+            lines.append(f'      function : "{output["function"]}";')
         if output["three_state"]:
             lines.append(f'      three_state : "{output["three_state"]}";')
         if output["capacitance"] is not None:
@@ -148,7 +152,8 @@ def write_cell(cell, constraint_slew):
             lines += [f"      capacitance : {number((off['rise'] + off['fall']) / 2)};",
                       f"      rise_capacitance : {number(off['rise'])};",
                       f"      fall_capacitance : {number(off['fall'])};"]
-        lines.append(f"      max_capacitance : {number(output['max_capacitance'])};")
+        if output["max_capacitance"] is not None:
+            lines.append(f"      max_capacitance : {number(output['max_capacitance'])};")
         groups = [group for group in cell["timing"] if group["output"] == pin]
         for group in groups:
             lines += ["      timing () {",

@@ -24,14 +24,20 @@ class Expression:
         if self.position != len(self.tokens):
             raise ExpressionError(f"unexpected {self.tokens[self.position][1]!r} in {text!r}")
         self.pins = sorted(self._pins(self.tree))
+        self._pin_set = frozenset(self.pins)
         self._compiled = self._compile(self.tree)
+        # the state searches ask for the same partial states many times
+        self._known = {}
 
     def __call__(self, state):
         """0 or 1, or None where the state leaves a pin that matters unknown (None)."""
-        missing = [pin for pin in self.pins if pin not in state]
-        if missing:
+        if not self._pin_set <= state.keys():
+            missing = sorted(self._pin_set - state.keys())
             raise ExpressionError(f"{self.text!r} needs pin {missing[0]}")
-        return self._compiled(state)
+        key = tuple(state[pin] for pin in self.pins)
+        if key not in self._known:
+            self._known[key] = self._compiled(state)
+        return self._known[key]
 
     # parsing
 
@@ -131,32 +137,64 @@ class Expression:
                 value = inner(state)
                 return None if value is None else 1 - value
             return invert
+        if kind in ("and", "or"):
+            # a chain of one operator is evaluated as one list, so that wide one-hot
+            # expressions do not recurse once per term
+            operands = [self._compile(child) for child in self._chain(node, kind)]
+            decisive = 0 if kind == "and" else 1
+
+            def chain(state):
+                unknown = False
+                for operand in operands:
+                    value = operand(state)
+                    if value == decisive:
+                        return decisive
+                    if value is None:
+                        unknown = True
+                return None if unknown else 1 - decisive
+            return chain
         left, right = self._compile(node[1]), self._compile(node[2])
-        if kind == "and":
-            def both(state):
-                first = left(state)
-                if first == 0:
-                    return 0
-                second = right(state)
-                if second == 0:
-                    return 0
-                return None if None in (first, second) else 1
-            return both
-        if kind == "or":
-            def either(state):
-                first = left(state)
-                if first == 1:
-                    return 1
-                second = right(state)
-                if second == 1:
-                    return 1
-                return None if None in (first, second) else 0
-            return either
 
         def differ(state):
             first, second = left(state), right(state)
             return None if None in (first, second) else first ^ second
         return differ
+
+    def residual(self, state):
+        """What is left of the expression once the known pins are put in, for comparing two partial states."""
+        return self._residual(self.tree, state)
+
+    def _residual(self, node, state):
+        kind = node[0]
+        if kind == "pin":
+            value = state[node[1]]
+            return node if value is None else ("const", 1 if value else 0)
+        if kind == "const":
+            return node
+        if kind == "not":
+            inner = self._residual(node[1], state)
+            return ("const", 1 - inner[1]) if inner[0] == "const" else ("not", inner)
+        if kind in ("and", "or"):
+            decisive = 0 if kind == "and" else 1
+            kept = []
+            for child in self._chain(node, kind):
+                part = self._residual(child, state)
+                if part == ("const", decisive):
+                    return part
+                if part != ("const", 1 - decisive):
+                    kept.append(part)
+            if not kept:
+                return ("const", 1 - decisive)
+            return kept[0] if len(kept) == 1 else (kind, tuple(kept))
+        left, right = self._residual(node[1], state), self._residual(node[2], state)
+        if left[0] == "const" and right[0] == "const":
+            return ("const", left[1] ^ right[1])
+        return ("xor", left, right)
+
+    def _chain(self, node, kind):
+        if node[0] != kind:
+            return [node]
+        return self._chain(node[1], kind) + self._chain(node[2], kind)
 
     def polarity(self, pin):
         """How the pin enters the expression: a set of +1 and -1, with both for xor."""

@@ -61,11 +61,19 @@ def pwl(points):
     return f"[ {values} ]"
 
 
-def header(title, corner, netlist, cell, ports, inputs, outputs, driven=()):
-    """Deck lines up to .control: models, supplies, a source on every input and a load on every output."""
+def models(corner):
+    # the thick-oxide library serves the capacitor of abwide_lkref
+    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".lib cornerMOShv.lib mos_{corner.process}"]
+
+
+def header(title, corner, netlist, cell, ports, inputs, outputs, driven=(), fixture=()):
+    """Deck lines up to .control: models, supplies, a source on every input and a load on every output.
+
+    fixture holds lines for the cells that bias ports outside inputs and outputs.
+    """
     lines = [
         f"* {title}",
-        f".lib cornerMOSlv.lib mos_{corner.process}",
+        *models(corner),
         f".temp {corner.temp:g}",
         f".include {Path(netlist).resolve()}",
         # without the tight charge and truncation tolerances a 40 ps edge on a few fF comes out 4 % slow
@@ -78,8 +86,21 @@ def header(title, corner, netlist, cell, ports, inputs, outputs, driven=()):
     for pin in outputs:
         if pin not in driven:
             lines.append(f"c_{node(pin)} {node(pin)} 0 1f")
+    lines += list(fixture)
     lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell}")
     return lines
+
+
+def bias_lines(pin, cell, netlist):
+    """The include and the instance of the cell that drives pin; its other ports are supplies."""
+    ports = subckt_ports(netlist, cell)
+    if pin not in ports:
+        raise SimulationError(f"{netlist}: {cell} has no port {pin}")
+    unknown = set(ports) - {pin, "VDD", "VSS"}
+    if unknown:
+        raise SimulationError(f"{netlist}: {cell} port {' '.join(sorted(unknown))} is neither {pin} nor a supply")
+    nodes = " ".join(node(port) for port in ports)
+    return f".include {Path(netlist).resolve()}", f"xbias_{node(pin)} {nodes} {cell}"
 
 
 def run(folder, deck, timeout=TIMEOUT):

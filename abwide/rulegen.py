@@ -12,10 +12,11 @@ KIT = "ihp-sg13g2"
 
 # rules the generator draws to, by the deck's own names
 USED_RULES = [
-    "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
+    "NW.b", "NW.c", "NW.c1", "NW.d", "NW.e", "NW.f",
     "Act.a", "Act.b",
-    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.k",
+    "Gat.a", "Gat.a4", "Gat.b", "Gat.c", "Gat.d",
+    "TGO.a", "TGO.b", "TGO.c", "TGO.d", "TGO.e", "TGO.f",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.i1", "pSD.j", "pSD.k",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
@@ -25,7 +26,7 @@ USED_RULES = [
 
 # layers the generator draws, by the layer map's names
 USED_LAYERS = [
-    "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
+    "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing",
     "Metal1.drawing", "Metal1.pin", "Metal1.text",
     "Via1.drawing", "Metal2.drawing", "Metal2.pin", "Metal2.text",
     "prBoundary.boundary",

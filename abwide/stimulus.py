@@ -10,8 +10,9 @@ SLEW_HIGH = 0.8
 START = 50e-12
 # a precharge cell evaluates from here on, after its clock rose at START
 EVALUATE = 250e-12
-# the plan's 3 ns, and 1 ns more where a precharge cell evaluates before its clock falls
-WINDOW = 4e-9
+# the plan's 3 ns, and 3 ns more where a precharge cell evaluates before its clock falls, because
+# abwide_smux16_x1 needs up to 2 ns for each edge at the slow corner, the largest load and slew
+WINDOW = 6e-9
 # settling after the input ramp, from SETTLE at no load to SETTLE + LOADED at the largest load of the cell
 SETTLE = 0.3e-9
 LOADED = 0.9e-9
@@ -87,5 +88,5 @@ class Block:
         return "\n".join([f"* {self.tag}", *self.lines, *echoes, "destroy all"])
 
 
-def settle(load, largest):
-    return SETTLE + LOADED * load / largest
+def settle(load, largest, base=SETTLE):
+    return base + LOADED * load / largest

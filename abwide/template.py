@@ -35,6 +35,11 @@ NWELL_TOP = snap(VDD_Y + TIE_HEIGHT / 2 + RULES["NW.e"])
 VBK_Y = 10 * TRACK + TRACK / 2
 VBK_WIDTH = 0.20
 
+# A router's Via1 on a pin puts a Metal2 landing V1.a plus two endcaps tall over it.
+# The kit's Via1 cells draw the same endcap on Metal2 as V1.c1 asks of Metal1.
+VIA1_LANDING = RULES["V1.a"] + 2 * RULES["V1.c1"]
+VBK_KEEPOUT = VBK_WIDTH / 2 + RULES["Mn.b"] + VIA1_LANDING / 2
+
 # tap pitch in a row; LU.b allows 2 LU.b, and the 4 um left over covers the tie width and rounding to sites
 TAP_PITCH = 36.0
 

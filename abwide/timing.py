@@ -4,6 +4,7 @@ import random
 from dataclasses import dataclass, field
 
 from .logic import Expression
+from .stimulus import SETTLE
 
 # table indices, ns and pF
 SLEWS = (0.0186, 0.06, 0.15, 0.35, 0.8)
@@ -33,6 +34,17 @@ class Cell:
     leakage: tuple = ()
     # internal nets that a DC solution can leave on either level, with the level they hold
     nodeset: dict = field(default_factory=dict)
+    # ports that carry no logic, with the cell that biases each in every run
+    bias: dict = field(default_factory=dict)
+    # screen one state with each other input forced high, besides the sparsest, densest and seeded
+    # ones, for the arcs of inputs other than the precharge clock
+    forced: bool = True
+    # pins that share their setup and hold, each group with the pins that are searched for it
+    shared: tuple = ()
+    # time after an input edge before the output's slowest state has settled, in s
+    settle: float = SETTLE
+    # CK high time of the constraint bench, in ns
+    evaluation: float = EVALUATION
 
 
 def _onehot_terms(count):
@@ -52,6 +64,25 @@ CELLS = {
         LOADS_X1,
         leakage=("!CK", f"CK & !({_onehot_terms(8)})", f"CK & ({_onehot_terms(8)})"),
         nodeset={"dyn": "!Y"},
+    ),
+    "abwide_smux16_x1": Cell(
+        "abwide_smux16_x1",
+        ("CK", *(f"S{i}" for i in range(16)), *(f"D{i}" for i in range(16))),
+        {"Y": f"CK & ({_onehot_terms(16)})"},
+        LOADS_X1,
+        leakage=("!CK", f"CK & !({_onehot_terms(16)})", f"CK & ({_onehot_terms(16)})"),
+        nodeset={"dyn": "!Y"},
+        bias={"VBK": "abwide_lkref"},
+        # 32 select and data pins would give about 600 screened states a corner
+        forced=False,
+        # at the slow corner CK to Y reaches 1 ns, and Y falls slowly because DYN is large
+        settle=1.1e-9,
+        # its setup of a rising input against the CK fall passes 0.9 ns at the slow corner
+        evaluation=1.5,
+        shared=tuple(
+            (tuple(f"{kind}{i}" for i in range(first, first + 8)), (f"{kind}{first}", f"{kind}{first + 7}"))
+            for kind in ("S", "D") for first in (0, 8)
+        ),
     ),
 }
 
@@ -180,10 +211,13 @@ class Library:
                 return 0
             before, after = function(low), function(high)
             if None in (before, after):
-                return None
+                # the pin cannot matter when both partial states leave the same expression
+                return 0 if function.residual(low) == function.residual(high) else None
             return int(before != after)
 
-        states = [_side(state, pin) for state in self.sample(self._switching(pin, toggles), {pin: 0})]
+        # the clock's arcs and the leakage keep the forced states, which are few
+        forced = self.cell.forced or pin == self.clock
+        states = [_side(state, pin) for state in self.sample(self._switching(pin, toggles), {pin: 0}, forced=forced)]
         if not states:
             raise ValueError(f"{self.cell.name}: no input state lets {pin} move {output}")
         rising_output = sense == "positive_unate"
@@ -223,7 +257,8 @@ class Library:
 
     def leakage_states(self, when):
         condition = Expression(when)
-        return self.sample(lambda state: both(self.accept_legal(state), condition(state)))
+        # a wide cell's forced states would make one operating point of about a hundred instances
+        return self.sample(lambda state: both(self.accept_legal(state), condition(state)), forced=self.cell.forced)
 
     def capacitance_states(self, pin):
         fixed = {pin: 0}

@@ -40,8 +40,12 @@ Grids
      - 0.001, 0.006, 0.02, 0.06
 
 The largest slew sets ``max_transition`` and the largest load
-``max_capacitance``. A transient lasts at most 3 ns, or 4 ns where the domino
-cell evaluates before its clock falls.
+``max_capacitance``. A transient lasts at most 3 ns, or 6 ns where the domino
+cell evaluates before its clock falls. The split domino cell is slow at the
+slow corner (CK to Y near 1 ns, and a slow fall of Y in precharge because DYN
+is large), so its transients settle for 1.1 ns before the load term, where
+the other cells settle for 0.3 ns. Its CK fall arc at the largest slew and
+load lasts 5.4 ns.
 
 Side states
 -----------
@@ -142,6 +146,42 @@ Signoff reports that no allowed input sequence shows these checks under
 stands in. It runs every check again in its own code, at the stated value,
 where the cell must work, and 30 % short of it, where it must fail. The item
 stays open in the pending list as ``tool/arcs/domino_constraints``.
+
+Split domino cell
+-----------------
+
+abwide_smux16_x1 is characterised like abwide_dmux8_x1, with four changes.
+
+Its port VBK carries the keeper bias, not logic. One operating point of an
+abwide_lkref, from its extracted netlist, gives the VBK level at each corner
+(about 20 mV), and every transient drives VBK from a source at that level.
+That saves the lkref's devices in every time step, and the kick that one cell
+gives VBK is a few mV, which does not change a delay. The leakage runs hold
+the lkref itself on VBK, as the signoff configuration's ``fixture`` does, so
+leakage includes the replica. VBK is written to the Liberty as an input with
+the capacitance of a source ramping it in precharge.
+
+With 32 select and data pins, forcing each other input high would give about
+20 side states a pin. The screening of the select and data arcs keeps the
+sparsest, the densest and two seeded states.
+
+The checks are searched on branches 0, 7, 8 and 15 only, which are the two
+ends of each half, for both their select and data pins. Each other pin of the
+same half and kind takes the larger of the two searched values. The bench
+``recheck_smux16`` then runs every one of the 128 checks at its stated value
+and 30 % short of it, so a pin that the sharing does not fit would show
+there.
+
+The cell evaluates slowly at the slow corner (CK to Y near 1 ns), so CK
+stays high for 1.5 ns in its constraint bench, and the end of the search that
+works for setup_falling and hold_rising is the CK high time less 0.2 ns.
+A setup_falling near 1 ns means that a rising input must arrive about when CK
+rises to be read in a 1 ns evaluation window.
+
+The screening keeps every forced state for the CK arcs, where signoff found
+a precharge 6 % slower with branch 15 on and other data high than the states
+without them gave. The leakage leaves the forced states out, because one
+operating point of the 106 instances that they give took more than 8 minutes.
 
 Verilog
 -------

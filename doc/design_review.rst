@@ -9,7 +9,7 @@ architecture" and the test or run that covers it.
 
 So far the library holds the template, the rule table and the cells
 abwide_inv_x1, abwide_tap, abwide_fill_x1, abwide_fill_x2, abwide_fill_x4,
-abwide_tinv_x2 and abwide_dmux8_x1. Signoff checks them for DRC, LVS and
+abwide_tinv_x2, abwide_dmux8_x1, abwide_smux16_x1 and abwide_lkref. Signoff checks them for DRC, LVS and
 abutment, and their Liberty at both sign-off corners is re-simulated by its
 logic, liberty and arcs checks. A key such as ``open/study/una`` is a row of
 the signoff pending list, which CI prints until that part is built and
@@ -58,10 +58,15 @@ passes.
        mirror ratio is at least 2, so A rests near VSS rather than at VBK when
        the clock stops high. MKD must still exceed the off current of M1 and
        M2 at 125 C.
-     - Not covered yet, because abwide_smux16_x1 is not built. The delay row
-       at ss, -40 C is ``open/study/delay_rows``, the logic check at the slow
-       corner comes with ``open/cell/abwide_smux16_x1``, and the hold case with
-       the clock stopped high at 125 C is ``open/bench/smux16_hold``.
+     - Partly covered. The schematic sizing bench (document "Split domino mux and
+       its bias cell", section "Clock stopped high") holds A1 and A2 at 17.8 mV
+       (tt, 1.2 V, 125 C) and 9.7 mV (ss, 1.08 V, 125 C) with the clock stopped high,
+       and MKD carries 524 and 408 nA against 33.5 and 3.6 nA of M1 and M2 off
+       current. The extracted bench ``smux16_hold`` runs the same case at 125 C on
+       both process corners, and the logic check passes at the slow corner. At
+       ss, 1.2 V, -40 C the cell misses the evaluation rule
+       (``open/sizing/smux16_ss_cold``), and the extracted delay rows are
+       ``open/study/delay_rows``.
    * - F3. VBK too close to the VDD rail
      - VBK centred at y = 4.62 um and 0.20 um wide spans 4.52 to 4.72 um. A
        power-grid via on the 0.44 um VDD rail brings Metal2 down to 4.82 to
@@ -70,11 +75,11 @@ passes.
      - Medium
      - VBK is centred on the Metal2 track at y = 4.41 um. In a cell that
        carries VBK no signal pin may depend on a Via1 at that track.
-     - Partly covered now. The template reserves the track at y = 4.41 um
-       (cell template document, section "Keeper bias track"). Kit DRC on
-       abwide_smux16_x1 alone is ``open/cell/abwide_smux16_x1``, and DRC of
-       the routed slice with a power strap crossing an smux16 is
-       ``open/slice/block``.
+     - Partly covered. VBK is the Metal2 track at y = 4.41 um in
+       abwide_smux16_x1 and abwide_lkref, every signal pin has a track crossing at
+       least 0.455 um from it, and the kit's DRC passes on both cells alone and
+       abutted with every row cell. DRC of the routed slice with a power strap
+       crossing an smux16 is ``open/slice/block``.
    * - F4. Latch-up ties at row ends and in wide cells
      - As reported, a tapless cell checked alone fails LU.b (N+ Activ more
        than 20 um from a substrate tie). That case does not arise, because
@@ -113,8 +118,11 @@ passes.
      - Medium
      - tp is the larger of CK to Y (inputs set during precharge) and data to
        Y (CK already high), worst over branches and both halves.
-     - Not covered yet. Both delay rows on the extracted abwide_smux16_x1 and
-       abwide_dmux8_x1 at ss, -40 C are ``open/study/delay_rows``.
+     - Partly covered. The schematic sizing bench gives CK to Y and data to Y
+       side by side, 429 and 365 ps at tt, 1.2 V, 25 C, so the clock inverter and
+       the header cost about 64 ps there. The Liberty of abwide_smux16_x1 carries
+       the CK arc with that path. The extracted study rows at ss, -40 C are
+       ``open/study/delay_rows``.
    * - F7. The Liberty stage does not fit CI
      - abwide_smux16_x1 has 33 related pins. On the kit's 7 x 7 grid at two
        corners that is 3,234 transients, or 16 minutes on 2 cores at 0.6 s
@@ -127,11 +135,13 @@ passes.
        4 x 4 for the select and data pins of domino cells, which gives about
        1,100 transients for abwide_smux16_x1. Installs and tests have a budget
        line, and the total is planned at 55 minutes.
-     - Covered for the cells built so far. The characteriser runs one
-       ngspice process per pin, arc and corner, with 5 x 5 tables and 4 x 4
-       for the domino select and data pins. The transient counts and the
-       measured stage time (411 s on 2 cores) are in the CI budget document.
-       abwide_smux16_x1 will add about twice the dmux8 figure.
+     - Partly covered. The characteriser runs one ngspice process per pin,
+       arc and corner, with 5 x 5 tables and 4 x 4 for the domino select and
+       data pins, and abwide_smux16_x1 shares its setup and hold within each
+       half. It runs 1,344 transients a corner, against the plan's 1,100 for
+       both corners, because its transients settle longer and its searches
+       hold CK high for 1.5 ns. The measured stage time on 2 cores, which
+       passes the 12 minute line, is in the CI budget document.
 
    * - F8. Late data on unselected split branches charges A1
      - Branches 0 to 6 are read in turn with data 0, which leaves their
@@ -142,10 +152,12 @@ passes.
      - High
      - In the split cell the data device sits at T and the select device at
        A. The conventional cell keeps its select device at DYN.
-     - Split cell: not built yet, the case is ``open/bench/smux16_late_data``.
-       Conventional cell: ``benches/sizing/dmux8_share.sp`` runs the same
-       sequence on the schematic. Y peaks at 3.1 mV (tt, 1.2 V, 110 C) and
-       3.4 mV (ss, 1.08 V, 125 C) against a 0.1 VDD limit.
+     - Covered. In abwide_smux16_x1 the data device sits at T and the select
+       device at A. The extracted bench ``smux16_late_data`` charges X0 to X6,
+       selects branch 7 with D7 low and raises every other data bit during
+       evaluation, and Y must stay below 0.1 VDD at both corners. The conventional
+       cell runs the same sequence on its schematic in
+       ``benches/sizing/dmux8_share.sp`` (Y peaks at 3.1 and 3.4 mV).
    * - F9. No check stops an input from falling after CK rises
      - CK rises at 1 ns with S0 = 1 and the old D0 = 1. The new D0 = 0
        arrives at 1.2 ns, the cell evaluates the old 1 and Y stays high until
@@ -187,12 +199,13 @@ passes.
      - High
      - F1's run drops D0 100 ps after Y has risen. The falling-input checks
        are characterised as measured, negative values included.
-     - Fixed in Liberty. The hold_rising fall constraint of every select and
-       data pin is 0.193 to 0.201 ns typical and 0.283 to 0.291 ns slow. The
-       schematic sizing bench still drops D0 at 200 ps and misses at the ss
-       conditions (Y crosses VDD/2 20.7 to 272.5 ps after D0 falls). The
-       extracted runs are ``open/bench/dmux8_d0_fall`` and
-       ``open/bench/smux16_d0_fall``.
+     - Partly covered. The falling-input checks are characterised as measured,
+       negative setups included, for both domino cells, and the recheck benches run
+       each at its value and 30 % short of it. The extracted benches
+       ``dmux8_d0_fall`` and ``smux16_d0_fall`` drop D0 100 ps after Y crosses
+       VDD/2. They pass at the typical corner and miss at the slow one, where Y is
+       still rising when D0 falls, so its lowest level after the fall is the level
+       at the fall itself (pending rows with the measured values).
    * - F13. A current-ratio rule accepts a split cell that never evaluates
      - At ss, 1.2 V, -40 C with 2 um branches and a 3 um M1, A1 peaks at
        0.58 V and Y never rises within 1 ns, yet M1 carries twice MKD's
@@ -201,8 +214,14 @@ passes.
      - Y must cross VDD/2 within 800 ps of CK rising at every study condition
        and sign-off corner. The headroom table is re-run at 1 ns with 10 fF on
        A.
-     - Not built yet. The rule stands in "abwide architecture", section
-       "Hazards", and the cell is ``open/cell/abwide_smux16_x1``.
+     - Partly covered. abwide_smux16_x1 was sized by the evaluation rule on its
+       schematic, and the document "Split domino mux and its bias cell", section
+       "Sizing", gives CK to Y at the six conditions with the runs that made them.
+       The cell meets the rule at five and misses it at ss, 1.2 V, -40 C with
+       1097 ps, which stands as ``open/sizing/smux16_ss_cold``. After extraction CK
+       to Y at the slow corner also passes 800 ps (the Liberty's value), which is
+       ``open/sizing/smux16_slow_extracted``. The headroom table was not re-run as a
+       separate deck. The sizing bench reads the A1 peak of each run instead.
    * - F14. The static rivals' energy is only leakage
      - With one branch on and inputs held, the static rivals switch nothing,
        so their energy is about 0.05 fJ against 125 fJ for the domino 16:1.
@@ -217,7 +236,10 @@ passes.
      - Medium
      - A bench case on the extracted smux16 with that sequence. Y must stay
        low, and a failure is fixed in the circuit.
-     - Not built yet. ``open/bench/smux16_late_select``.
+     - Covered. The extracted bench ``smux16_late_select`` charges X3 in one cycle
+       and raises S3 200 ps into the next evaluation with D3 low. Y must stay below
+       0.1 VDD, and the A1 peak is reported with a stated limit of 0.3 V. The case
+       passes, so the circuit was not changed for it.
 
 The review found the rest of the plan sound. This covers the area of
 abwide_smux16_x1 (about 18 x 5.04 um, against 118 um\ :sup:`2` of kit AND-OR

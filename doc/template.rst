@@ -110,15 +110,39 @@ Keeper bias track
 The split domino cells take their keeper bias VBK on Metal2, centred on the
 track at y = 4.41 um, at least 0.20 um wide (Mn.a) and drawn across the full
 width of each cell that uses it, so abutted cells join it like a rail. VBK is an
-analog net of a few hundred millivolts with nanoamp drive, so it never shares a
+analog net of a few tens of millivolts with nanoamp drive, so it never shares a
 track with a signal and never rides on a rail. It sits one track below the top
 because the Metal2 pad of a power-grid via on the VDD rail reaches down to
 4.82 um, and a track at 4.62 um would leave less than the Mn.b space to it.
 
-No cell draws Metal2 except VBK, and no cell draws above Metal2. In a cell that
-carries VBK, no signal pin may rely on a Via1 at y = 4.41 um. Vertical Metal2
-cannot cross a row of split domino cells at that track, so signals over them
-climb to Metal4. No cell of the present library carries VBK yet.
+Two cells carry the track. ``abwide_lkref`` drives VBK, and
+``abwide_smux16_x1`` takes its keeper gates from it through Via1 on the track,
+so one ``abwide_lkref`` biases every ``abwide_smux16_x1`` of a block. No cell draws
+Metal2 except VBK, and no cell draws above Metal2. Vertical Metal2 cannot cross
+a row of these cells at that track, so signals over them climb to Metal4.
+
+A router's Via1 on a pin puts a Metal2 landing 0.29 um tall over it (V1.a and
+two V1.c1 endcaps). In a cell that carries VBK, every signal pin therefore covers
+a track crossing at least 0.455 um from the track centre, which keeps that
+landing Mn.b (0.21 um) from VBK. This rules out track 9 (y = 3.99 um) and leaves
+track 8 (y = 3.57 um) and below. Under the track these cells draw Metal1 only
+for VBK's own landings and for the supplies, and ``abwide_smux16_x1`` lays VDD
+Metal1 between the track and its long T lines to keep the switching nets'
+coupling into VBK down. ``tests/test_template.py`` checks the pin crossings and
+the Metal1 under the track.
+
+Thick oxide
+-----------
+
+``abwide_lkref`` holds the only thick-oxide device of the library, the VBK
+capacitor MC (``sg13_hv_pmos``, 5.2 um wide and 5.0 um long). Its ThickGateOx
+encloses the Activ by TGO.a (0.27 um) and the gate by TGO.c (0.34 um), and the
+gate is at least Gat.a4 (0.40 um) long. The Activ of MC stays NW.c1 (0.62 um)
+above the NWell edge and its gate pSD.i1 (0.40 um) below the pSD top, both more
+than a thin PMOS needs. The oxide
+stays half of TGO.e (0.43 um) inside the cell sides and the row edges, so
+abutted and flipped cells keep TGO.e between their oxides, and the Activ and
+gates of other cells keep TGO.b and TGO.d from it.
 
 Cell sizes
 ----------
@@ -138,6 +162,12 @@ Cell sizes
    * - abwide_dmux8_x1
      - 24
      - 11.52
+   * - abwide_smux16_x1
+     - 71
+     - 34.08
+   * - abwide_lkref
+     - 62
+     - 29.76
    * - abwide_tap
      - 2
      - 0.96

@@ -202,6 +202,18 @@ def test_tristate_arcs():
     assert arcs[("A", "combinational")].states["rise"] == [{"EN": 1}]
 
 
+def test_split_domino_screens_few_one_hot_states():
+    _, libraries = characterise.read_config()
+    library = libraries["abwide_smux16_x1"]
+    arc = library._arc("Y", "D12")
+    states = arc.states["rise"]
+    # sparsest, densest and two seeded states at most, without the forced ones
+    assert 1 <= len(states) <= 4
+    for state in states:
+        assert state["CK"] == 1 and state["S12"] == 1
+        assert sum(state[f"S{i}"] for i in range(16)) == 1
+
+
 def test_capacitance_states_of_domino_inputs_keep_clock_low():
     for state in domino().capacitance_states("D5"):
         assert state["CK"] == 0
@@ -232,6 +244,24 @@ def test_garbled_expression(text):
 def test_expression_needs_every_pin():
     with pytest.raises(ExpressionError, match="needs pin B"):
         Expression("A & B")({"A": 1})
+
+
+@pytest.mark.parametrize("low, high, same", [
+    ({"A": 0, "B": 0, "C": None}, {"A": 1, "B": 0, "C": None}, True),
+    ({"A": 0, "B": 1, "C": None}, {"A": 1, "B": 1, "C": None}, False),
+    ({"A": 0, "B": None, "C": 1}, {"A": 1, "B": None, "C": 1}, True),
+])
+def test_residual_shows_when_a_pin_cannot_matter(low, high, same):
+    expression = Expression("A & B | C")
+    assert (expression.residual(low) == expression.residual(high)) is same
+
+
+def test_cached_value_follows_the_state():
+    expression = Expression("A & B")
+    assert expression({"A": 1, "B": None}) is None
+    assert expression({"A": 1, "B": 1}) == 1
+    assert expression({"A": 1, "B": None}) is None
+    assert expression({"A": 0, "B": None}) == 0
 
 
 @pytest.mark.parametrize("text, polarity", [("!A & B", {-1}), ("A | B", {1}), ("A ^ B", {1, -1}), ("!(A & B)", {-1})])
@@ -309,3 +339,87 @@ def test_constraint_search_takes_eight_steps(fake_ngspice, tmp_path, steps):
 def test_constraint_missing_result(fake_ngspice, tmp_path):
     with pytest.raises(SimulationError, match="no result found"):
         constraint_result(fake_ngspice, tmp_path, "hold_rising", FOUND.replace("RESULT found 1e-10\n", ""))
+
+
+# constraints shared within a group of pins
+
+SHARED = timing.Cell(
+    "shared_probe", ("CK", "S0", "S1", "S2"), {"Y": "CK & (S0 | S1 | S2)"}, timing.LOADS_X1,
+    shared=((("S0", "S1", "S2"), ("S0", "S2")),),
+)
+
+
+def test_searched_pins_leave_out_unsearched_members():
+    assert characterise.searched_pins(SHARED) == {"CK", "S0", "S2"}
+
+
+def test_searched_pin_outside_its_group_fails():
+    cell = timing.Cell("bad", ("CK", "S0", "S1"), {"Y": "CK & (S0 | S1)"}, timing.LOADS_X1,
+                       shared=((("S0",), ("S1",)),))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.searched_pins(cell)
+
+
+@pytest.mark.parametrize("first, last", [(0.10, 0.12), (0.12, 0.10)])
+def test_group_takes_the_largest_searched_value(first, last):
+    values = {("S0", "setup_rising"): first, ("S2", "setup_rising"): last}
+    found = characterise.shared_constraints(SHARED, values)
+    assert [found[(pin, "setup_rising")] for pin in ("S0", "S1", "S2")] == [0.12, 0.12, 0.12]
+
+
+def test_negative_values_share_the_one_nearest_zero():
+    values = {("S0", "setup_falling"): -0.175, ("S2", "setup_falling"): -0.166}
+    found = characterise.shared_constraints(SHARED, values)
+    assert found[("S1", "setup_falling")] == -0.166
+
+
+def test_group_missing_a_searched_value_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.shared_constraints(SHARED, {("S0", "hold_rising"): 0.2})
+
+
+# bias fixtures
+
+def write_reference(tmp_path, ports):
+    netlist = tmp_path / "abwide_lkref.spice"
+    netlist.write_text(f".subckt abwide_lkref {ports}\n.ends\n")
+    return netlist
+
+
+def test_bias_fixture_follows_the_port_order(tmp_path):
+    netlist = write_reference(tmp_path, "VSS VBK VDD")
+    include, instance = ngspice.bias_lines("VBK", "abwide_lkref", netlist)
+    assert include == f".include {netlist.resolve()}"
+    assert instance == "xbias_vbk vss vbk vdd abwide_lkref"
+
+
+@pytest.mark.parametrize("ports", ["VBK VDD", "VBK VDD VSS EXTRA"])
+def test_bias_fixture_with_wrong_ports_fails(tmp_path, ports):
+    netlist = write_reference(tmp_path, ports)
+    with pytest.raises(SimulationError):
+        ngspice.bias_lines("VBK" if "EXTRA" in ports else "VSS", "abwide_lkref", netlist)
+
+
+def test_bias_fixture_without_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.bias_lines("VBK", "abwide_lkref", tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("evaluation, works", [(1.0e-9, 0.8e-9), (2.0e-9, 1.8e-9)])
+def test_search_range_follows_the_clock_high_time(evaluation, works):
+    assert characterise.search_range("setup_falling", evaluation)[0] == pytest.approx(works)
+    assert characterise.search_range("hold_rising", evaluation)[0] == pytest.approx(works)
+    assert characterise.search_range("setup_rising", evaluation)[:2] == (-0.25e-9, 0.8e-9)
+
+
+def test_cell_without_logic_has_no_function_or_states():
+    cell = {
+        "name": "abwide_bias_probe", "area": 3.0, "inputs": (),
+        "outputs": {"VBK": {"function": "", "three_state": "", "max_capacitance": None, "capacitance": None}},
+        "capacitance": {}, "max_transition": 0.8, "timing": [], "constraints": [], "leakage": [("", 52.8)],
+    }
+    text = "\n".join(liberty.write_cell(cell, 0.1))
+    assert "function" not in text and "leakage_power ()" not in text and "max_capacitance" not in text
+    parsed = liberty.read(liberty.write("probe", TYPICAL, [cell])).one("cell", "abwide_bias_probe")
+    assert parsed.attributes["cell_leakage_power"] == "52.8"
+    assert parsed.one("pin", "VBK").attributes["direction"] == "output"

@@ -19,6 +19,10 @@ STATED = {"setup_falling": 0.245313, "hold_falling": -0.120312, "setup_rising": 
 HIGH_KINDS = ["setup_falling", "hold_rising"]
 PINS = [f"S{i}" for i in range(8)] + [f"D{i}" for i in range(8)]
 DMUX8_PORTS = ["Y", "CK", *PINS, "VDD", "VSS"]
+SMUX16_PINS = [f"S{i}" for i in range(16)] + [f"D{i}" for i in range(16)]
+SMUX16_PORTS = ["Y", "CK", "VBK", *SMUX16_PINS, "VDD", "VSS"]
+DMUX8 = recheck.DOMINOES[recheck.DMUX8]
+SMUX16 = recheck.DOMINOES[recheck.SMUX16]
 DISABLE = (0.005636, 0.04101)
 CAPS = (0.00363501, 0.00363463, 0.00363538)
 
@@ -55,12 +59,17 @@ def disable_table(kind, value):
 """
 
 
-def liberty_text(values=None, disable=DISABLE, caps=CAPS, vdd=VDD, temp=25):
-    values = values or {}
-    pins = []
-    for pin in PINS:
+def domino_pin_texts(pins, values):
+    texts = []
+    for pin in pins:
         groups = "".join(constraint_text(kind, values.get((pin, kind), STATED[kind])) for kind in KINDS)
-        pins.append(f"    pin ({pin}) {{\n      direction : input;\n      capacitance : 0.0008;\n{groups}    }}\n")
+        texts.append(f"    pin ({pin}) {{\n      direction : input;\n      capacitance : 0.0008;\n{groups}    }}\n")
+    return "".join(texts)
+
+
+def liberty_text(values=None, disable=DISABLE, caps=CAPS, vdd=VDD, temp=25):
+    # values by (pin, kind) apply to both domino cells
+    values = values or {}
     capacitance, rise, fall = caps
     return f"""/* made by the recheck tests */
 library (test_lib) {{
@@ -90,7 +99,13 @@ library (test_lib) {{
     }}
   }}
   cell (abwide_dmux8_x1) {{
-{"".join(pins)}  }}
+{domino_pin_texts(PINS, values)}  }}
+  cell (abwide_smux16_x1) {{
+    pin (VBK) {{
+      direction : input;
+      capacitance : 0.0021;
+    }}
+{domino_pin_texts(SMUX16_PINS, values)}  }}
 }}
 """
 
@@ -101,7 +116,7 @@ def parse(text):
 
 def test_generated_liberty_reads():
     library = parse(liberty_text())
-    constraints = recheck.read_constraints(library, PINS)
+    constraints = recheck.read_constraints(library, recheck.DMUX8, PINS)
     assert len(constraints) == 64
     assert {(item.kind, item.value) for item in constraints} == set(STATED.items())
     assert all(item.pin_slew == 0.1 and item.clock_slew == 0.1 for item in constraints)
@@ -114,9 +129,54 @@ def test_generated_liberty_reads():
 def test_committed_liberty_reads():
     library = recheck.read_liberty(ROOT / "lib" / "abwide_typ_1p20V_25C.lib")
     recheck.check_conditions(library, 1.2, 25)
-    assert len(recheck.read_constraints(library, PINS)) == 64
+    assert len(recheck.read_constraints(library, recheck.DMUX8, PINS)) == 64
     figures = recheck.read_tristate(library)
     assert figures.slew_rise == figures.slew_fall == 0.0186
+
+
+def test_generated_smux16_reads():
+    constraints = recheck.read_constraints(parse(liberty_text()), recheck.SMUX16, SMUX16_PINS)
+    assert len(constraints) == 128
+    assert [item.pin for item in constraints[::4]] == SMUX16_PINS
+    assert {(item.kind, item.value) for item in constraints} == set(STATED.items())
+
+
+def smux16_part(text):
+    return text[text.index("  cell (abwide_smux16_x1)"):]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    pin (S11) {", "    pin (S11x) {", "0 groups pin \\(S11\\)"),
+    ("timing_type : hold_rising;", "timing_type : hold_risin;", "0 hold_rising groups"),
+    ('related_pin : "CK";', 'related_pin : "VBK";', "0 setup_falling groups"),
+    ('"0.245313"', '"0.245313, 0.3"', "1 by 1"),
+])
+def test_smux16_missing_constraint_fails(old, new, message):
+    # in the group of an unsearched pin
+    text = liberty_text()
+    start = text.index("    pin (S11) {", text.index("cell (abwide_smux16_x1)"))
+    assert old in text[start:]
+    text = text[:start] + text[start:].replace(old, new, 1)
+    with pytest.raises(recheck.RecheckError, match=message):
+        recheck.read_constraints(parse(text), recheck.SMUX16, SMUX16_PINS)
+
+
+@pytest.mark.parametrize("old, new", [("      capacitance : 0.0021;\n    }", "      capacitance : 0.0021;\n"),
+                                      ("    pin (D12) {", "    pin (D12 {"),
+                                      ("    pin (S15) {", "    pin (S15) :")])
+def test_garbled_smux16_group_fails(old, new):
+    text = liberty_text()
+    start = text.index("cell (abwide_smux16_x1)")
+    assert old in text[start:]
+    with pytest.raises(recheck.RecheckError, match="Liberty"):
+        parse(text[:start] + text[start:].replace(old, new, 1))
+
+
+def test_missing_smux16_cell_fails():
+    text = liberty_text()
+    text = text[:text.index("  cell (abwide_smux16_x1)")] + "}\n"
+    with pytest.raises(recheck.RecheckError, match="0 groups cell \\(abwide_smux16_x1\\)"):
+        recheck.read_constraints(parse(text), recheck.SMUX16, SMUX16_PINS)
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -128,28 +188,28 @@ def test_missing_liberty_fails(tmp_path):
 def test_missing_pin_fails(pin):
     text = re.sub(rf"    pin \({pin}\) \{{.*?\n    \}}\n", "", liberty_text(), flags=re.S)
     with pytest.raises(recheck.RecheckError, match=f"pin \\({pin}\\)"):
-        recheck.read_constraints(parse(text), PINS)
+        recheck.read_constraints(parse(text), recheck.DMUX8, PINS)
 
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_missing_constraint_fails(kind):
     text = liberty_text().replace(constraint_text(kind, STATED[kind]), "", 1)
     with pytest.raises(recheck.RecheckError, match=f"0 {kind} groups"):
-        recheck.read_constraints(parse(text), PINS)
+        recheck.read_constraints(parse(text), recheck.DMUX8, PINS)
 
 
 def test_constraint_table_of_wrong_kind_fails():
     text = liberty_text().replace("timing_type : setup_rising;\n        fall_constraint",
                                   "timing_type : setup_rising;\n        rise_constraint", 1)
     with pytest.raises(recheck.RecheckError, match="no fall_constraint"):
-        recheck.read_constraints(parse(text), PINS)
+        recheck.read_constraints(parse(text), recheck.DMUX8, PINS)
 
 
 @pytest.mark.parametrize("value", ["0.2x", "nan", "", "0.1, 0.2"])
 def test_unparsed_constraint_fails(value):
     text = liberty_text({("D5", "hold_rising"): value})
     with pytest.raises(recheck.RecheckError):
-        recheck.read_constraints(parse(text), PINS)
+        recheck.read_constraints(parse(text), recheck.DMUX8, PINS)
 
 
 @pytest.mark.parametrize("old, new", [('"!A";', '"!A"'), ("  }\n}\n", "  }\n"), ('"0.1");', '"0.1);'),
@@ -242,9 +302,42 @@ def test_ports_follow_subckt_line(tmp_path):
 
 
 def test_domino_ports_must_pair():
-    assert recheck.domino_pins(DMUX8_PORTS) == PINS
+    assert recheck.domino_pins(DMUX8_PORTS, DMUX8) == PINS
     with pytest.raises(recheck.RecheckError, match="D7"):
-        recheck.domino_pins([port for port in DMUX8_PORTS if port != "D7"])
+        recheck.domino_pins([port for port in DMUX8_PORTS if port != "D7"], DMUX8)
+
+
+def test_smux16_needs_its_bias_port():
+    assert recheck.domino_pins(SMUX16_PORTS, SMUX16) == SMUX16_PINS
+    with pytest.raises(recheck.RecheckError, match="missing \\['VBK'\\]"):
+        recheck.domino_pins([port for port in SMUX16_PORTS if port != "VBK"], SMUX16)
+    with pytest.raises(recheck.RecheckError, match="unexpected \\['VBK'\\]"):
+        recheck.domino_pins(DMUX8_PORTS + ["VBK"], DMUX8)
+    with pytest.raises(recheck.RecheckError, match="D13"):
+        recheck.domino_pins([port for port in SMUX16_PORTS if port != "D13"], SMUX16)
+
+
+LKREF_STANDIN = ".subckt abwide_lkref VSS VBK VDD\nr1 VBK VSS 1k\nr2 VBK VDD 3k\n.ends\n"
+
+
+def test_bias_instance_follows_the_lkref_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LKREF_STANDIN)
+    assert recheck.bias_instances(netlist, SMUX16) == ["xbias_vbk 0 vbk vdd abwide_lkref"]
+    assert recheck.bias_instances(netlist, DMUX8) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no .subckt abwide_lkref"),
+    (".subckt abwide_lkrefx VBK VDD VSS\n.ends\n", "no .subckt abwide_lkref"),
+    (".subckt abwide_lkref VB VDD VSS\n.ends\n", "missing \\['VBK'\\]"),
+    (".subckt abwide_lkref VBK VDD VSS EN\n.ends\n", "unexpected \\['EN'\\]"),
+])
+def test_missing_lkref_fails(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt abwide_smux16_x1 " + " ".join(SMUX16_PORTS) + "\n.ends\n" + text)
+    with pytest.raises(recheck.RecheckError, match=message):
+        recheck.bias_instances(netlist, SMUX16)
 
 
 # fake ngspice
@@ -353,13 +446,30 @@ def test_domino_run_drives_pins(kind, middle, start, end):
                                                                    1.4 - length / 2, 1.4 + length / 2])
 
 
+@pytest.mark.parametrize("kind, value, stop", [
+    ("setup_falling", STATED["setup_falling"], 1.4 + 0.05 / 0.6 + 0.02),
+    ("setup_rising", STATED["setup_rising"], 1.4 + 0.05 / 0.6 + 0.02),
+    ("hold_rising", STATED["hold_rising"], 1.4 + 0.05 / 0.6 + 0.02),
+    ("hold_falling", STATED["hold_falling"], 1.4 + 0.05 / 0.6 + 0.2),
+    ("setup_falling", -0.1, 1.5 + 0.05 / 0.6 + 0.02),
+    ("hold_falling", 0.1, 1.5 + 0.05 / 0.6 + 0.2),
+])
+def test_only_hold_falling_runs_on_after_the_clock_fall(kind, value, stop):
+    run = recheck.domino_run(constraint(kind, value), value, "stated", PINS, VDD)
+    assert run.stop == pytest.approx(stop)
+    for points in run.sources.values():
+        times = [time for time, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
 def test_edge_before_bench_start_fails():
     with pytest.raises(recheck.RecheckError, match="before the bench starts"):
         recheck.domino_run(constraint("setup_falling", 1.35), 1.35, "stated", PINS, VDD)
 
 
 def fake_cell(runs, real):
-    # Each run works when its applied value is at least the cell's real constraint.
+    # Each run works when its applied value is at least the cell's real constraint,
+    # one for every run or one by (pin, kind).
     results = {}
     for run in runs:
         pin, kind = run.name.split("_")[0], "_".join(run.name.split("_")[1:3])
@@ -367,7 +477,7 @@ def fake_cell(runs, real):
         middle = (points[1][0] + points[2][0]) / 2
         applied = {"setup_falling": 1.4 - middle, "hold_falling": middle - 1.4,
                    "setup_rising": 0.4 - middle, "hold_rising": middle - 0.4}[kind]
-        good = applied >= real
+        good = applied >= (real[(pin, kind)] if isinstance(real, dict) else real)
         high = kind in HIGH_KINDS
         results[run.name] = levels(VDD if good == high else 0.0)
     return results
@@ -570,7 +680,8 @@ for line in open(sys.argv[-1]):
     match = re.match(r'echo "RESULT (\\S+) (\\S+) ', line)
     if match:
         run, key = match.groups()
-        print("RESULT", run, key, values[run][key])
+        if key in values.get(run, {{}}):
+            print("RESULT", run, key, values[run][key])
 """
 
 
@@ -612,6 +723,92 @@ def test_main_fails_on_ngspice_exit(monkeypatch, tmp_path, capsys, fake_ngspice)
     assert "failures" not in output.out
 
 
+# split over two ngspice processes
+
+def stopping(stops):
+    return [recheck.Run(f"run{index}", {}, stop, []) for index, stop in enumerate(stops)]
+
+
+@pytest.mark.parametrize("stops, first, second", [([3, 1, 1, 1], [0], [1, 2, 3]),
+                                                  ([1, 1, 1, 3], [3], [0, 1, 2]),
+                                                  ([2, 2, 2, 2, 1], [0, 2, 4], [1, 3])])
+def test_split_balances_simulated_time(stops, first, second):
+    runs = stopping(stops)
+    parts = recheck.split_runs(runs, 2)
+    assert parts == [[runs[index] for index in first], [runs[index] for index in second]]
+
+
+def test_split_keeps_every_run_once():
+    runs = stopping([1.5 + 0.01 * (index % 7) for index in range(256)])
+    parts = recheck.split_runs(runs, 2)
+    assert sorted(run.name for part in parts for run in part) == sorted(run.name for run in runs)
+    assert [len(part) for part in parts] == [128, 128]
+    assert recheck.split_runs(runs[:1], 2) == [runs[:1]]
+
+
+def smux16_inputs(tmp_path, lkref=LKREF_STANDIN):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt abwide_smux16_x1 {' '.join(SMUX16_PORTS)}\n.ends\n{lkref}")
+    liberty = tmp_path / "test.lib"
+    liberty.write_text(liberty_text())
+    return environment(tmp_path, netlist), liberty
+
+
+def smux16_runs():
+    constraints = recheck.read_constraints(parse(liberty_text()), recheck.SMUX16, SMUX16_PINS)
+    return recheck.domino_runs(constraints, SMUX16_PINS, VDD)
+
+
+def test_parts_run_in_their_own_folders(monkeypatch, tmp_path):
+    runs = smux16_runs()
+    fake_deck_reader(monkeypatch, tmp_path, fake_cell(runs, 0.0))
+    environ, _ = smux16_inputs(tmp_path)
+    corner = recheck.read_corner(environ)
+    results = recheck.run_parts(corner.folder, recheck.SMUX16, corner, SMUX16_PORTS, runs, ["cload y 0 6f"])
+    assert results == fake_cell(runs, 0.0)
+    decks = [corner.folder / f"part{number}" / "abwide_smux16_x1.sp" for number in (1, 2)]
+    assert [deck.read_text().count("\ntran ") for deck in decks] == [128, 128]
+    assert not (corner.folder / "part3").exists()
+
+
+def test_missing_result_in_one_part_fails(monkeypatch, tmp_path):
+    runs = smux16_runs()
+    results = fake_cell(runs, 0.0)
+    del results["D14_hold_rising_short"]["fall_level"]
+    fake_deck_reader(monkeypatch, tmp_path, results)
+    environ, _ = smux16_inputs(tmp_path)
+    corner = recheck.read_corner(environ)
+    with pytest.raises(recheck.RecheckError, match="no result fall_level of run D14_hold_rising_short"):
+        recheck.run_parts(corner.folder, recheck.SMUX16, corner, SMUX16_PORTS, runs, [])
+
+
+@pytest.mark.parametrize("margin, failures", [(0.29, 0), (0.31, 1)])
+def test_main_checks_every_smux16_pin(monkeypatch, tmp_path, capsys, margin, failures):
+    # Every pin but S11 works 10 % short of its stated hold_falling; S11 works down to the margin.
+    real = {(pin, kind): STATED[kind] - 0.1 * abs(STATED[kind]) for pin in SMUX16_PINS for kind in KINDS}
+    real[("S11", "hold_falling")] = STATED["hold_falling"] - margin * abs(STATED["hold_falling"])
+    fake_deck_reader(monkeypatch, tmp_path, fake_cell(smux16_runs(), real))
+    environ, liberty = smux16_inputs(tmp_path)
+    assert recheck.main(["abwide_smux16_x1", "--liberty", str(liberty)], environ) == 0
+    output = capsys.readouterr().out
+    assert re.findall(r"^failures = (\d+)$", output, re.M) == [str(failures)]
+    assert re.findall(r"^FAIL (\S+ \S+)", output, re.M) == ["S11 hold_falling"] * failures
+    assert re.findall(r"^comparisons = (\d+)$", output, re.M) == ["256"]
+    for number in (1, 2):
+        deck = (tmp_path / "run" / f"part{number}" / "abwide_smux16_x1.sp").read_text()
+        assert "\nxbias_vbk 0 vbk vdd abwide_lkref\n" in deck
+        assert " vbk " in next(line for line in deck.splitlines() if line.startswith("xdut "))
+
+
+def test_main_fails_without_lkref(monkeypatch, tmp_path, capsys):
+    fake_deck_reader(monkeypatch, tmp_path, fake_cell(smux16_runs(), 0.0))
+    environ, liberty = smux16_inputs(tmp_path, lkref="")
+    assert recheck.main(["abwide_smux16_x1", "--liberty", str(liberty)], environ) == 2
+    output = capsys.readouterr()
+    assert "no .subckt abwide_lkref" in output.err
+    assert "failures" not in output.out
+
+
 # real ngspice runs
 
 def standin_dmux8(tmp_path):
@@ -631,7 +828,7 @@ def test_domino_deck_on_a_stand_in(tmp_path):
     (tmp_path / "run").mkdir()
     corner = recheck.read_corner(environment(tmp_path, netlist, models=False))
     ports = recheck.subckt_ports(netlist, recheck.DMUX8)
-    constraints = recheck.read_constraints(parse(liberty_text()), recheck.domino_pins(ports))
+    constraints = recheck.read_constraints(parse(liberty_text()), recheck.DMUX8, recheck.domino_pins(ports, DMUX8))
     runs = recheck.domino_runs(constraints, PINS, VDD)
     deck = recheck.write_deck(corner.folder, recheck.DMUX8, corner, ports, runs, ["cload y 0 6f"])
     results = recheck.run_ngspice(corner.folder, deck, runs)
@@ -687,3 +884,39 @@ def test_tinv_on_the_schematic(tmp_path, capsys):
         liberty.write_text(liberty_text(disable=disable, caps=(cap, cap, cap)))
         assert recheck.main(["abwide_tinv_x2", "--liberty", str(liberty)], environ) == 0
         assert re.findall(r"^failures = (\d+)$", capsys.readouterr().out, re.M) == [str(failures)]
+
+
+def test_smux16_deck_on_a_stand_in(tmp_path):
+    # Y follows CK times S9 times D9, scaled by VBK from a divider that stands in for abwide_lkref
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        f".subckt abwide_smux16_x1 {' '.join(reversed(SMUX16_PORTS))}",
+        "by Y VSS v = v(CK)*v(S9)*v(D9)*v(VBK)/0.432",
+        "ry Y VSS 1meg",
+        ".ends",
+        LKREF_STANDIN,
+    ]))
+    corner = recheck.read_corner(environment(tmp_path, netlist, models=False))
+    ports = recheck.subckt_ports(netlist, recheck.SMUX16)
+    runs = smux16_runs()
+    extra = [*recheck.bias_instances(netlist, SMUX16), "cload y 0 6f"]
+    results = recheck.run_parts(corner.folder, recheck.SMUX16, corner, ports, runs, extra)
+    assert len(results) == 256
+
+    result = results["S9_setup_falling_stated"]
+    assert result["window_peak"] == pytest.approx(VDD, abs=1e-3)
+    assert result["fall_level"] == pytest.approx(VDD / 2, abs=1e-3)
+    result = results["D9_hold_rising_stated"]
+    assert result["rise_level"] == pytest.approx(VDD / 2, abs=1e-3)
+
+    others = [name for name in results if not name.startswith(("S9_", "D9_"))]
+    assert len(others) == 240
+    assert all(abs(value) < 1e-3 for name in others for value in results[name].values())
+
+
+def test_clock_fall_matches_the_characteriser():
+    from abwide import characterise, timing
+    for name, domino in recheck.DOMINOES.items():
+        clock_fall = characterise.CLOCK_RISE * 1e9 + timing.CELLS[name].evaluation
+        assert domino.clock_fall == pytest.approx(clock_fall), name
+    assert recheck.CK_RISE == pytest.approx(characterise.CLOCK_RISE * 1e9)

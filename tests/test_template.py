@@ -3,9 +3,16 @@ import pytest
 from abwide import template
 from abwide.build import CELLS
 from abwide.rules import RULES
-from abwide.template import HEIGHT, NWELL_Y, SITE_WIDTH, VDD_Y, VSS_Y, crossings, hplace, vplace
+from abwide.template import (
+    HEIGHT, NWELL_Y, SITE_WIDTH, TAP_PITCH, VBK_KEEPOUT, VBK_WIDTH, VBK_Y, VDD_Y, VSS_Y, crossings, hplace, vplace,
+)
 
 BUILT = {name: make() for name, make in CELLS.items()}
+BIAS = sorted(name for name, cell in BUILT.items() if "VBK" in cell.pins)
+
+
+def vbk_box(cell):
+    return (0, VBK_Y - VBK_WIDTH / 2, cell.width, VBK_Y + VBK_WIDTH / 2)
 
 
 def test_crossing_inside_and_just_outside():
@@ -31,7 +38,14 @@ def test_cell_fits_template(name):
     assert boundary == [(0, 0, cell.width, HEIGHT)]
     wells = [s.box for s in cell.shapes if s.layer == "NWell.drawing"]
     assert wells and all(box[1] == pytest.approx(NWELL_Y) for box in wells)
-    assert not [s for s in cell.shapes if s.layer.startswith("Metal2")]
+    metal2 = [s for s in cell.shapes if s.layer.startswith(("Metal2", "Via1"))]
+    if name not in BIAS:
+        assert not metal2
+    for shape in metal2:
+        if shape.layer == "Via1.drawing":
+            assert (shape.box[1] + shape.box[3]) / 2 == pytest.approx(VBK_Y), f"{name} has a Via1 off the VBK track"
+        else:
+            assert shape.box == pytest.approx(vbk_box(cell)), f"{name} draws Metal2 off the VBK track"
 
 
 @pytest.mark.parametrize("name", sorted(BUILT))
@@ -50,3 +64,67 @@ def test_signal_metal_clears_cell_sides():
         for shape in cell.shapes:
             if shape.layer == "Metal1.drawing" and shape.net not in ("VDD", "VSS"):
                 assert shape.box[0] >= 0.09 - 1e-9 and shape.box[2] <= cell.width - 0.09 + 1e-9, name
+
+
+def test_bias_cells_exist():
+    assert BIAS == ["abwide_lkref", "abwide_smux16_x1"]
+
+
+@pytest.mark.parametrize("name", BIAS)
+def test_vbk_runs_edge_to_edge(name):
+    cell = BUILT[name]
+    assert cell.pin_layer("VBK") == "Metal2"
+    assert cell.pins["VBK"] == [pytest.approx(vbk_box(cell))]
+    drawn = [s.box for s in cell.shapes if s.layer == "Metal2.drawing"]
+    assert drawn == [pytest.approx(vbk_box(cell))]
+    assert any(s.layer == "Via1.drawing" for s in cell.shapes)
+
+
+@pytest.mark.parametrize("name", BIAS)
+def test_pins_clear_of_vbk(name):
+    """A router's Via1 on every signal pin keeps its Metal2 landing Mn.b from VBK."""
+    cell = BUILT[name]
+    for net, boxes in cell.pins.items():
+        if net in ("VDD", "VSS", "VBK"):
+            continue
+        usable = [(x, y) for box in boxes for x, y in crossings(box) if abs(y - VBK_Y) >= VBK_KEEPOUT - 1e-9]
+        assert usable, f"{name} pin {net} has no track crossing clear of VBK"
+
+
+def test_keepout_excludes_neighbouring_tracks():
+    assert abs(hplace(9) - VBK_Y) < VBK_KEEPOUT <= abs(hplace(8) - VBK_Y)
+
+
+@pytest.mark.parametrize("name", BIAS)
+def test_signal_metal_clear_of_vbk(name):
+    """Under the track, Metal1 belongs to VBK itself or to a supply."""
+    low, high = VBK_Y - VBK_WIDTH / 2, VBK_Y + VBK_WIDTH / 2
+    for shape in BUILT[name].shapes:
+        if shape.layer == "Metal1.drawing" and shape.net not in ("VDD", "VSS", "VBK"):
+            assert shape.box[3] <= low + 1e-9 or shape.box[1] >= high - 1e-9, f"{name} {shape.net} under VBK"
+
+
+def test_cells_fit_between_taps():
+    for name, cell in BUILT.items():
+        assert cell.width <= TAP_PITCH + 1e-9, name
+
+
+@pytest.mark.parametrize("name", sorted(BUILT))
+def test_thick_oxide_clears_cell_edges(name):
+    """Half of TGO.e from every edge, so abutted and flipped cells keep TGO.e between their oxides."""
+    cell = BUILT[name]
+    oxide = [s.box for s in cell.shapes if s.layer == "ThickGateOx.drawing"]
+    if name != "abwide_lkref":
+        assert not oxide
+        return
+    assert oxide
+    margin = RULES["TGO.e"] / 2
+    for x0, y0, x1, y1 in oxide:
+        assert x0 >= margin - 1e-9 and x1 <= cell.width - margin + 1e-9
+        assert y0 >= margin - 1e-9 and y1 <= HEIGHT - margin + 1e-9
+        inside = [s.box for s in cell.shapes if s.layer == "Activ.drawing" and x0 < s.box[0] and s.box[2] < x1
+                  and y0 < s.box[1] and s.box[3] < y1]
+        assert inside
+        assert min(b[0] for b in inside) - x0 >= RULES["TGO.a"] - 1e-9
+        assert x1 - max(b[2] for b in inside) >= RULES["TGO.a"] - 1e-9
+        assert min(b[1] for b in inside) - NWELL_Y >= RULES["NW.c1"] - 1e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = {"tb_dmux8.v": "abwide_dmux8_x1.v", "tb_tinv.v": "abwide_tinv_x2.v"}
+BENCHES = {"tb_dmux8.v": "abwide_dmux8_x1.v", "tb_smux16.v": "abwide_smux16_x1.v", "tb_tinv.v": "abwide_tinv_x2.v"}
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))

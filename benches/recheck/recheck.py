@@ -8,7 +8,9 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -17,6 +19,8 @@ TIMEOUT = 600
 OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 DMUX8 = "abwide_dmux8_x1"
+SMUX16 = "abwide_smux16_x1"
+LKREF = "abwide_lkref"
 TINV = "abwide_tinv_x2"
 
 # straight ramps carry the 20-80 % slew over 60 % of their length
@@ -31,6 +35,7 @@ LOW_LEVEL = 0.1
 SHORTEN = 0.3
 EARLIEST_EDGE = 0.02
 SETTLE = 0.2
+TAIL = 0.02
 CONSTRAINTS = {
     "setup_falling": "rise_constraint",
     "hold_falling": "rise_constraint",
@@ -38,6 +43,7 @@ CONSTRAINTS = {
     "hold_rising": "fall_constraint",
 }
 HIGH_KINDS = ("setup_falling", "hold_rising")
+PROCESSES = 2
 
 # tri-state bench, times in ns
 DISABLE_START = 0.1
@@ -321,6 +327,13 @@ def source_name(port):
     return f"v{port.lower()}"
 
 
+NETS = {"VDD": "vdd", "VSS": "0"}
+
+
+def net(port):
+    return NETS.get(port, port.lower())
+
+
 def write_deck(folder, cell, corner, ports, runs, extra):
     lines = [
         f"* recheck of {cell} at {corner.name}",
@@ -332,8 +345,7 @@ def write_deck(folder, cell, corner, ports, runs, extra):
     driven = sorted({port for run in runs for port in run.sources})
     for port in driven:
         lines.append(f"{source_name(port)} {port.lower()} 0 pwl(0 0 1n 0)")
-    nets = {"VDD": "vdd", "VSS": "0"}
-    lines.append(f"xdut {' '.join(nets.get(port, port.lower()) for port in ports)} {cell}")
+    lines.append(f"xdut {' '.join(net(port) for port in ports)} {cell}")
     lines += extra
     lines += [".control", "set num_threads=1"]
     for run in runs:
@@ -409,7 +421,50 @@ def read_results(text, runs, log_path):
     return results
 
 
+def split_runs(runs, count):
+    # longest first, each to the part with the least simulated time so far
+    parts = [[] for _ in range(count)]
+    totals = [0.0] * count
+    for index in sorted(range(len(runs)), key=lambda index: -runs[index].stop):
+        lightest = totals.index(min(totals))
+        parts[lightest].append(index)
+        totals[lightest] += runs[index].stop
+    return [[runs[index] for index in sorted(part)] for part in parts if part]
+
+
+def run_parts(folder, cell, corner, ports, runs, extra, count=PROCESSES):
+    # The parts run side by side as single-threaded ngspice processes, each in its own folder.
+    parts = split_runs(runs, count)
+    jobs = []
+    for number, part in enumerate(parts, 1):
+        part_folder = folder / f"part{number}"
+        part_folder.mkdir(parents=True, exist_ok=True)
+        jobs.append((part_folder, write_deck(part_folder, cell, corner, ports, part, extra), part))
+    results = {}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run_ngspice, *job) for job in jobs]
+        for future in futures:
+            results.update(future.result())
+    return results
+
+
 # domino constraints
+
+@dataclass
+class Domino:
+    cell: str
+    # ports that carry no logic, with the cell that drives each
+    bias: dict = field(default_factory=dict)
+    # the CK fall of the characteriser's constraint bench for this cell, in ns
+    clock_fall: float = CK_FALL
+
+
+DOMINOES = {
+    DMUX8: Domino(DMUX8),
+    # the characteriser keeps CK high for 1.5 ns here, because a rising input's setup passes 0.9 ns at slow
+    SMUX16: Domino(SMUX16, {"VBK": LKREF}, CK_RISE + 1.5),
+}
+
 
 @dataclass
 class Constraint:
@@ -424,18 +479,27 @@ def partner(pin):
     return ("D" if pin[0] == "S" else "S") + pin[1:]
 
 
-def domino_pins(ports):
+def domino_pins(ports, domino):
     selects = sorted((port for port in ports if re.fullmatch(r"S\d+", port)), key=lambda port: int(port[1:]))
     data = [partner(port) for port in selects]
-    wanted = ["Y", "CK", *selects, *data, "VDD", "VSS"]
-    require_ports(ports, wanted, DMUX8)
+    wanted = ["Y", "CK", *selects, *data, *domino.bias, "VDD", "VSS"]
+    require_ports(ports, wanted, domino.cell)
     if not selects:
-        raise RecheckError(f"{DMUX8} has no select ports")
+        raise RecheckError(f"{domino.cell} has no select ports")
     return selects + data
 
 
-def read_constraints(library, pins):
-    cell = library.child("cell", DMUX8)
+def bias_instances(netlist, domino):
+    lines = []
+    for pin, cell in domino.bias.items():
+        ports = subckt_ports(netlist, cell)
+        require_ports(ports, [pin, "VDD", "VSS"], cell)
+        lines.append(f"xbias_{pin.lower()} {' '.join(net(port) for port in ports)} {cell}")
+    return lines
+
+
+def read_constraints(library, name, pins):
+    cell = library.child("cell", name)
     constraints = []
     for pin in pins:
         group = cell.child("pin", pin)
@@ -443,17 +507,17 @@ def read_constraints(library, pins):
         for kind, table_kind in CONSTRAINTS.items():
             chosen = [timing for timing in timings if timing.attributes.get("timing_type") == [kind]]
             if len(chosen) != 1:
-                raise RecheckError(f"{DMUX8} pin {pin}: {len(chosen)} {kind} groups related to CK, expected 1")
+                raise RecheckError(f"{name} pin {pin}: {len(chosen)} {kind} groups related to CK, expected 1")
             table_group = chosen[0].children(table_kind)
             if len(table_group) != 1:
-                raise RecheckError(f"{DMUX8} pin {pin} {kind}: no {table_kind}")
+                raise RecheckError(f"{name} pin {pin} {kind}: no {table_kind}")
             table = read_table(chosen[0], table_kind)
             if len(table.index_1) != 1 or len(table.index_2) != 1:
-                raise RecheckError(f"{DMUX8} pin {pin} {kind}: {table_kind} is not 1x1")
+                raise RecheckError(f"{name} pin {pin} {kind}: {table_kind} is not 1x1")
             variables = template_variables(library, table_group[0].args[0]) if table_group[0].args else []
             slews = dict(zip(variables, [table.index_1[0], table.index_2[0]]))
             if set(slews) != {"constrained_pin_transition", "related_pin_transition"}:
-                raise RecheckError(f"{DMUX8} pin {pin} {kind}: template variables {variables} are not the pin slews")
+                raise RecheckError(f"{name} pin {pin} {kind}: template variables {variables} are not the pin slews")
             constraints.append(Constraint(pin, kind, table.values[0][0],
                                           slews["constrained_pin_transition"], slews["related_pin_transition"]))
     return constraints
@@ -463,45 +527,46 @@ def shortened(value):
     return value - SHORTEN * abs(value)
 
 
-def edge_time(kind, value):
+def edge_time(kind, value, clock_fall=CK_FALL):
     # 50 % point of the moving pin
     return {
-        "setup_falling": CK_FALL - value,
-        "hold_falling": CK_FALL + value,
+        "setup_falling": clock_fall - value,
+        "hold_falling": clock_fall + value,
         "setup_rising": CK_RISE - value,
         "hold_rising": CK_RISE + value,
     }[kind]
 
 
-def domino_run(constraint, value, label, pins, vdd):
+def domino_run(constraint, value, label, pins, vdd, clock_fall=CK_FALL):
     ck_ramp = constraint.clock_slew / RAMP_SHARE
     pin_ramp = constraint.pin_slew / RAMP_SHARE
-    middle = edge_time(constraint.kind, value)
+    middle = edge_time(constraint.kind, value, clock_fall)
     start = middle - pin_ramp / 2
     if start < EARLIEST_EDGE:
         raise RecheckError(f"{constraint.pin} {constraint.kind} {value:g} ns puts the edge before the bench starts")
-    stop = max(CK_FALL + ck_ramp / 2, start + pin_ramp) + SETTLE
+    # Only hold_falling looks past the CK fall, so the other runs stop just after both edges.
+    stop = max(clock_fall + ck_ramp / 2, start + pin_ramp) + (SETTLE if constraint.kind == "hold_falling" else TAIL)
     rising = constraint.kind.endswith("falling")
     sources = {port: steady(0.0, stop) for port in pins}
     sources[partner(constraint.pin)] = steady(vdd, stop)
     sources[constraint.pin] = ramp(start, pin_ramp, 0.0 if rising else vdd, vdd if rising else 0.0, stop)
     sources["CK"] = [(0.0, 0.0), (CK_RISE - ck_ramp / 2, 0.0), (CK_RISE + ck_ramp / 2, vdd),
-                     (CK_FALL - ck_ramp / 2, vdd), (CK_FALL + ck_ramp / 2, 0.0), (stop, 0.0)]
+                     (clock_fall - ck_ramp / 2, vdd), (clock_fall + ck_ramp / 2, 0.0), (stop, 0.0)]
     measures = [
-        ("window_peak", f"meas tran window_peak max v(y) from={CK_RISE}n to={CK_FALL}n"),
+        ("window_peak", f"meas tran window_peak max v(y) from={CK_RISE}n to={clock_fall}n"),
         ("late_peak", f"meas tran late_peak max v(y) from={CK_RISE}n to={stop:.6g}n"),
         ("rise_level", f"meas tran rise_level find v(y) at={CK_RISE}n"),
-        ("fall_level", f"meas tran fall_level find v(y) at={CK_FALL}n"),
+        ("fall_level", f"meas tran fall_level find v(y) at={clock_fall}n"),
     ]
     return Run(f"{constraint.pin}_{constraint.kind}_{label}", sources, stop, measures)
 
 
-def domino_runs(constraints, pins, vdd):
+def domino_runs(constraints, pins, vdd, clock_fall=CK_FALL):
     runs = []
     for constraint in constraints:
-        runs.append(domino_run(constraint, constraint.value, "stated", pins, vdd))
+        runs.append(domino_run(constraint, constraint.value, "stated", pins, vdd, clock_fall))
         if constraint.value != 0:
-            runs.append(domino_run(constraint, shortened(constraint.value), "short", pins, vdd))
+            runs.append(domino_run(constraint, shortened(constraint.value), "short", pins, vdd, clock_fall))
     return runs
 
 
@@ -559,13 +624,13 @@ def keep_worst(worst, name, value, highest, pin):
         worst[name] = (value, pin)
 
 
-def recheck_domino(library, corner):
-    ports = subckt_ports(corner.netlist, DMUX8)
-    pins = domino_pins(ports)
-    constraints = read_constraints(library, pins)
-    runs = domino_runs(constraints, pins, corner.vdd)
-    deck = write_deck(corner.folder, DMUX8, corner, ports, runs, [f"cload y 0 {DOMINO_LOAD}"])
-    results = run_ngspice(corner.folder, deck, runs)
+def recheck_domino(domino, library, corner):
+    ports = subckt_ports(corner.netlist, domino.cell)
+    pins = domino_pins(ports, domino)
+    extra = [*bias_instances(corner.netlist, domino), f"cload y 0 {DOMINO_LOAD}"]
+    constraints = read_constraints(library, domino.cell, pins)
+    runs = domino_runs(constraints, pins, corner.vdd, domino.clock_fall)
+    results = run_parts(corner.folder, domino.cell, corner, ports, runs, extra)
     failures, comparisons, worst = judge_domino(constraints, results, corner.vdd)
     figures = {"comparisons": comparisons}
     for name, (value, pin) in sorted(worst.items()):
@@ -717,7 +782,7 @@ def recheck_tristate(library, corner):
 
 # entry
 
-CHECKS = {DMUX8: recheck_domino, TINV: recheck_tristate}
+CHECKS = {TINV: recheck_tristate, **{name: partial(recheck_domino, domino) for name, domino in DOMINOES.items()}}
 
 
 def main(argv=None, environ=None):
