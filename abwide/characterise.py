@@ -349,14 +349,7 @@ class CellCorner:
             for number, state in enumerate(self.library.capacitance_states(pin)):
                 for rising in (True, False):
                     tag = f"{pin.lower()}{'r' if rising else 'f'}{number}"
-                    block = Block(tag, self.vdd)
-                    self._inputs(block, {**state, pin: 0}, pin, edge_points(START, slew, rising, self.vdd))
-                    for output in self.cell.outputs:
-                        block.load(output, self.cell.loads[0])
-                    stop = START + ramp(slew) + 0.4e-9
-                    block.transient(stop, slew)
-                    block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
-                    blocks.append(block)
+                    blocks.append(self._charge_block(tag, {**state, pin: 0}, pin, rising, slew))
                     keys.append((pin, rising, f"{tag}_charge"))
         results = self.run("capacitance", blocks)
         return self._capacitances(keys, results, "capacitance")
@@ -369,20 +362,28 @@ class CellCorner:
         for pin in self.cell.bias:
             for rising in (True, False):
                 tag = f"{pin.lower()}{'r' if rising else 'f'}"
-                block = Block(tag, self.vdd)
-                self._inputs(block, state)
-                block.waveform(pin, edge_points(START, slew, rising, self.vdd))
-                for output in self.cell.outputs:
-                    block.load(output, self.cell.loads[0])
-                stop = START + ramp(slew) + 0.4e-9
-                block.transient(stop, slew)
-                block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
-                blocks.append(block)
+                blocks.append(self._charge_block(tag, state, pin, rising, slew))
                 keys.append((pin, rising, f"{tag}_charge"))
         if not blocks:
             return {}
         results = self.run("bias_capacitance", blocks, driven=tuple(self.cell.bias))
         return self._capacitances(keys, results, "bias_capacitance")
+
+    def _charge_block(self, tag, state, pin, rising, slew):
+        """One ramp of a pin, an input or a bias pin, with the charge that its source delivers."""
+        block = Block(tag, self.vdd)
+        points = edge_points(START, slew, rising, self.vdd)
+        if pin in self.cell.inputs:
+            self._inputs(block, state, pin, points)
+        else:
+            self._inputs(block, state)
+            block.waveform(pin, points)
+        for output in self.cell.outputs:
+            block.load(output, self.cell.loads[0])
+        stop = START + ramp(slew) + 0.4e-9
+        block.transient(stop, slew)
+        block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
+        return block
 
     def _capacitances(self, keys, results, name):
         found = {}
