@@ -64,6 +64,14 @@ CELLS = {
         LOADS_X1,
         leakage=("!CK", f"CK & !({_onehot_terms(8)})", f"CK & ({_onehot_terms(8)})"),
         nodeset={"dyn": "!Y"},
+        # The keeper is sized up to the evaluation rule, so at the slow corner CK to Y passes 0.8 ns at
+        # light loads and 1.7 ns at the largest, while Y rises slowly and leaves the keeper on. A longer
+        # settle would take the CK fall arc past the 6 ns window.
+        settle=1.35e-9,
+        evaluation=1.5,
+        shared=tuple(
+            (tuple(f"{kind}{i}" for i in range(8)), (f"{kind}0", f"{kind}7")) for kind in ("S", "D")
+        ),
     ),
     "abwide_smux16_x1": Cell(
         "abwide_smux16_x1",

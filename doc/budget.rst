@@ -80,17 +80,18 @@ The characteriser runs these transients at each corner.
      - 122
      - 0
    * - abwide_dmux8_x1
-     - 1,292
-     - 640
+     - 812
+     - 160
    * - abwide_smux16_x1
      - 1,344
      - 320
 
-The 64 searches of abwide_dmux8_x1 take 10 transients each (two ends and 8
-bisection steps). abwide_smux16_x1 searches its checks on four branches only
-and shares the values within each half, which keeps its 32 searches to 320
-transients (the characterisation document, section "Split domino cell").
-Its transients are still the longest of the library, because the cell
-settles for 1.1 ns after each edge and holds CK high for 2 ns in its
-searches, so it takes about three quarters of the stage's CPU time. In a
-local run with 7 workers the stage used 61 CPU minutes in 8.9 minutes.
+A search takes 10 transients (two ends and 8 bisection steps). Both domino
+cells search their checks on the two ends of each group of eight pins only
+and share the values within the group, which keeps abwide_dmux8_x1 to 16
+searches and abwide_smux16_x1 to 32 (the characterisation document,
+sections "Domino timing" and "Split domino cell"). The domino cells'
+transients are the longest of the library, because they settle for 1.1 and
+1.35 ns after each edge and hold CK high for 1.5 ns in their searches. In a
+local run with 7 workers, on the commit that shared the checks of
+abwide_dmux8_x1, the stage used 32 CPU minutes in 5.4 minutes.

@@ -41,11 +41,15 @@ Grids
 
 The largest slew sets ``max_transition`` and the largest load
 ``max_capacitance``. A transient lasts at most 3 ns, or 6 ns where the domino
-cell evaluates before its clock falls. The split domino cell is slow at the
-slow corner (CK to Y near 1 ns, and a slow fall of Y in precharge because DYN
-is large), so its transients settle for 1.1 ns before the load term, where
-the other cells settle for 0.3 ns. Its CK fall arc at the largest slew and
-load lasts 5.4 ns.
+cell evaluates before its clock falls. Both domino cells are slow at the
+slow corner. The split cell's CK to Y is near 1 ns, and Y falls slowly in
+precharge because DYN is large. The conventional cell's keeper is sized up to
+the evaluation rule, so its CK to Y grows from 0.8 ns at light loads to
+1.7 ns at the largest, while a slowly rising Y leaves the keeper on. Their
+transients settle for 1.1 ns (split) and 1.35 ns (conventional) before the
+load term, where the other cells settle for 0.3 ns. The longest is the
+conventional cell's CK fall arc at the largest slew and load, just under
+6 ns.
 
 Side states
 -----------
@@ -99,9 +103,10 @@ stays high until CK falls. Its select and data pins have rising arcs to Y
 only, CK has a rising arc (evaluation) and a falling arc (precharge), and
 every select and data pin has four single-value checks against CK. They are
 measured at a 0.1 ns slew on both pins with 6 fF on Y, with CK rising at
-0.4 ns and falling at 1.4 ns (the 1 ns evaluation window of "abwide
-architecture", section "Study"). The pin's partner in its branch is held
-high. Each check is a bisection of 8 steps between an offset that works and
+0.4 ns and falling at 1.9 ns. CK stays high for 1.5 ns rather than the 1 ns
+of the study's cycle, because at the slow corner a rising input must arrive
+about 0.8 ns before CK falls, and the search needs room on both sides of
+that. The pin's partner in its branch is held high. Each check is a bisection of 8 steps between an offset that works and
 one that fails. The last offset that worked can lie within a fraction of a mV
 of the limit, so the stated value is 2 ps beyond it on the side that works,
 where a small difference between two simulators cannot turn it. Every level
@@ -119,27 +124,31 @@ in these checks includes the one at the end of its window, because ngspice's
    * - setup_falling, rise
      - a rising input reaches Y before the evaluation window ends
      - Y reaches 0.9 VDD before CK falls through 50 %
-     - 0.247, 0.376 to 0.384
+     - 0.441, 0.816 to 0.822
    * - hold_falling, rise
      - the next cycle's input, launched on the CK fall, does not disturb Y
      - Y stays below 0.1 VDD
-     - -0.123 to -0.118, -0.184 to -0.175
+     - -0.292, -0.564 to -0.559
    * - setup_rising, fall
      - an old 1 that falls late is still read as 0
      - Y stays below 0.1 VDD while CK is high
-     - -0.175 to -0.166, -0.244 to -0.240
+     - -0.347 to -0.339, -0.638 to -0.634
    * - hold_rising, fall
      - a 1 stays until Y has risen
      - Y is above 0.9 VDD when CK falls
-     - 0.195 to 0.203, 0.285 to 0.293
+     - 0.400 to 0.406, 0.745 to 0.757
 
 The figures are from the run that wrote the committed ``lib/`` files. The
 falling-input checks are taken against the rising CK edge, because that is
 where the cell can fail. A 1 that falls after Y has risen is harmless, since
 nothing recharges the dynamic node until CK falls and the Verilog model holds
 Y the same way. The two negative setups mean that an old 1 may fall up to
-166 ps (typical) after CK rises and still be read correctly, while a new 1
-must stay at least 203 ps. Between the two the result is not defined.
+339 ps (typical) after CK rises and still be read correctly, while a new 1
+must stay at least 406 ps. Between the two the result is not defined.
+
+The checks are searched on branches 0 and 7, the two ends of the cell, for
+their select and data pins, and every other pin of the same kind takes the
+larger of the two values. That keeps the 64 searches to 16.
 
 Signoff reports that no allowed input sequence shows these checks under
 ``precharge = "!CK"`` and simulates none of them. The bench ``recheck_dmux8``

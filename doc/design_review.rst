@@ -11,8 +11,9 @@ So far the library holds the template, the rule table and the cells
 abwide_inv_x1, abwide_tap, abwide_fill_x1, abwide_fill_x2, abwide_fill_x4,
 abwide_tinv_x2, abwide_dmux8_x1, abwide_smux16_x1 and abwide_lkref. Signoff checks them for DRC, LVS and
 abutment, and their Liberty at both sign-off corners is re-simulated by its
-logic, liberty and arcs checks. A key such as ``open/study/una`` is a row of
-the signoff pending list, which CI prints until that part is built and
+logic, liberty and arcs checks. The study bench compares the two domino
+rivals and the kit's mux4 tree. A key such as ``open/slice/block`` is a row
+of the signoff pending list, which CI prints until that part is built and
 passes.
 
 .. list-table::
@@ -44,9 +45,9 @@ passes.
        its hold against the falling edge (see the characterisation document).
        Signoff simulates none of these checks, so ``recheck_dmux8`` stands in
        and ``tool/arcs/domino_constraints`` stays open. The extracted runs
-       with D0 falling after Y has risen are ``open/bench/dmux8_d0_fall`` and
-       ``open/bench/smux16_d0_fall``, and OpenSTA on the slice comes with
-       ``open/slice/block``.
+       with D0 falling after Y has risen are the benches ``dmux8_d0_fall``
+       and ``smux16_d0_fall``, which miss at the slow corner (pending rows),
+       and OpenSTA on the slice comes with ``open/slice/block``.
    * - F2. Half keeper stronger than M1 at the cold slow condition
      - At ss, 1.2 V, -40 C a minimum-size MKD with its gate low carries
        33.8 uA with DYN at VDD/2, while a 1 um M1 with its gate at the A level
@@ -64,9 +65,8 @@ passes.
        and MKD carries 524 and 408 nA against 33.5 and 3.6 nA of M1 and M2 off
        current. The extracted bench ``smux16_hold`` runs the same case at 125 C on
        both process corners, and the logic check passes at the slow corner. At
-       ss, 1.2 V, -40 C the cell misses the evaluation rule
-       (``open/sizing/smux16_ss_cold``), and the extracted delay rows are
-       ``open/study/delay_rows``.
+       ss, 1.2 V, -40 C the cell misses the evaluation rule on the extracted
+       study bench (pending row ``abwide:spec:smux16_tp_ss_cold``).
    * - F3. VBK too close to the VDD rail
      - VBK centred at y = 4.62 um and 0.20 um wide spans 4.52 to 4.72 um. A
        power-grid via on the 0.44 um VDD rail brings Metal2 down to 4.82 to
@@ -104,11 +104,12 @@ passes.
      - Medium
      - The noise comes from ideal sources at the cell pins. The driver chain
        serves delay and energy only.
-     - Partly covered now. The schematic sizing run in ``benches/sizing``
-       drives the pins from ideal sources and, with the measure of F10, gives
-       0.545 V with MK at 0.30/0.48 um and 0.591 V with twice the width at tt,
-       110 C, so the two keepers are told apart. The extracted run is
-       ``open/study/una``.
+     - Covered. The study bench (``benches/study/study.py``) drives the pins
+       from ideal sources in its UNA runs and from two abwide_inv_x1 only in
+       its delay and energy runs. Its unit test gives one abwide_dmux8_x1 a
+       UNA of 0.497 V without keeper, 0.553 V with a 0.3 um keeper and
+       0.591 V with 0.6 um at tt, 110 C, so a 1x and a 2x keeper are told
+       apart.
    * - F6. The delay leaves out the split cell's clock path
      - With static inputs set during precharge, T1 has been pulled to 0 V
        through the on branch. When CK rises, the clock inverter, the header
@@ -118,11 +119,12 @@ passes.
      - Medium
      - tp is the larger of CK to Y (inputs set during precharge) and data to
        Y (CK already high), worst over branches and both halves.
-     - Partly covered. The schematic sizing bench gives CK to Y and data to Y
-       side by side, 429 and 365 ps at tt, 1.2 V, 25 C, so the clock inverter and
-       the header cost about 64 ps there. The Liberty of abwide_smux16_x1 carries
-       the CK arc with that path. The extracted study rows at ss, -40 C are
-       ``open/study/delay_rows``.
+     - Covered. The study bench takes tp as the worst of CK to Y, data to Y
+       and select to Y over all 16 branches, on the extracted cells. The rows
+       ``conv16_tp`` and ``smux16_tp_*`` hold it to 800 ps at every study
+       condition, and ``*_tp_signoff`` at the slow sign-off corner. For the
+       split cell CK to Y is the largest part at every condition (the study
+       document, section "Results").
    * - F7. The Liberty stage does not fit CI
      - abwide_smux16_x1 has 33 related pins. On the kit's 7 x 7 grid at two
        corners that is 3,234 transients, or 16 minutes on 2 cores at 0.6 s
@@ -177,10 +179,13 @@ passes.
      - High
      - Y is averaged from the pulse start until CK falls, and an amplitude
        that leaves Y above VDD/2 at the CK fall is a failure.
-     - Fixed in the sizing bench, which compares averages over the two
-       windows and counts a high Y at the CK fall. The dmux8 without its
-       keeper gives 0.488 V against 0.545 V with it. The study bench is
-       ``open/study/una``.
+     - Covered. The study bench averages Y from the pulse start to the CK
+       fall and fails any run that leaves Y above VDD/2 there. Its unit tests
+       fail a latched Y whose average is below the pulse's, and give a
+       abwide_dmux8_x1 without keeper a lower UNA than with one (0.497 V
+       against 0.553 V). The bench averages the pulse over the same window
+       as Y, because over its own 500 ps a static rival passes every
+       amplitude up to VDD (the study document, section "The bench").
    * - F11. The domino cells are compared at unequal robustness
      - The plan sized the conventional cell to 0.36 to 0.40 V and let the
        split cell keep about 0.6 V. UNA is the numerator of the FOM, so the
@@ -189,9 +194,12 @@ passes.
      - One 40 mV UNA band at tt, 1.2 V, 110 C for every domino cell, from the
        range that each reaches while it still evaluates everywhere. A cell
        that cannot reach it is listed with its shortfall.
-     - Not built yet. ``open/study/robustness_band``, ``open/study/resizing``
-       and ``open/study/robustness_shortfall``. The dmux8 alone already sits
-       at 0.545 V, above the old window.
+     - Covered by the rows ``conv16_una_band`` and ``smux16_una_band`` and
+       the study document, section "Equal robustness". The extracted sweep
+       (``benches/sizing/band.py``) puts the band at 0.776 to 0.816 V, from
+       the split cell's lowest UNA. abwide_smux16_x1 is in it. The
+       conventional cell reaches 0.696 V with its strongest working keeper,
+       80 mV short, which is a pending row.
    * - F12. A late-falling input judged two opposite ways
      - A sized dmux8 takes 458 to 774 ps from CK to Y, so D0 falling 200 ps
        after CK rises kills the evaluation, while F1's run expected Y to stay
@@ -214,13 +222,12 @@ passes.
      - Y must cross VDD/2 within 800 ps of CK rising at every study condition
        and sign-off corner. The headroom table is re-run at 1 ns with 10 fF on
        A.
-     - Partly covered. abwide_smux16_x1 was sized by the evaluation rule on its
-       schematic, and the document "Split domino mux and its bias cell", section
-       "Sizing", gives CK to Y at the six conditions with the runs that made them.
-       The cell meets the rule at five and misses it at ss, 1.2 V, -40 C with
-       1097 ps, which stands as ``open/sizing/smux16_ss_cold``. After extraction CK
-       to Y at the slow corner also passes 800 ps (the Liberty's value), which is
-       ``open/sizing/smux16_slow_extracted``. The headroom table was not re-run as a
+     - Partly covered. The study's delay rows hold both domino cells to 800 ps
+       at the four study conditions and at slow_1p08V_125C, on extracted
+       netlists. abwide_smux16_x1 misses at ss, 1.2 V, -40 C and at
+       slow_1p08V_125C at every size that the template holds (pending rows
+       ``abwide:spec:smux16_tp_ss_cold`` and ``abwide:spec:smux16_tp_signoff``
+       with the measured delays). The headroom table was not re-run as a
        separate deck. The sizing bench reads the A1 peak of each run instead.
    * - F14. The static rivals' energy is only leakage
      - With one branch on and inputs held, the static rivals switch nothing,
@@ -228,7 +235,12 @@ passes.
      - High
      - Energy per access over a fixed sequence of 16 accesses for every
        rival, and tp includes the select path.
-     - Not built yet. ``open/study/energy`` and ``open/study/delay_rows``.
+     - Covered. Every rival is measured over the same 16 accesses, in which
+       the select moves and the bit read alternates, and the mux4 tree's
+       select path runs through its encoder. The row
+       ``tree16_energy_over_leak`` holds the tree's energy per access above
+       10 times its leakage over a cycle, and a unit test compares the energy
+       of a switched capacitor with C V^2 (0.9 % off).
    * - F15. A late select lifts A1 with nothing to pull it back
      - X3 holds about 0.75 V from an earlier cycle. S3 rises 200 ps into
        evaluation with D3 = 0, and the shared charge lifts A1 by about 0.35 V,

@@ -128,3 +128,11 @@ def test_thick_oxide_clears_cell_edges(name):
         assert min(b[0] for b in inside) - x0 >= RULES["TGO.a"] - 1e-9
         assert x1 - max(b[2] for b in inside) >= RULES["TGO.a"] - 1e-9
         assert min(b[1] for b in inside) - NWELL_Y >= RULES["NW.c1"] - 1e-9
+
+
+@pytest.mark.parametrize("device", ["keeper", "precharge", "out_pmos"])
+def test_dmux_refuses_a_pmos_taller_than_its_row(device):
+    from abwide.cells.dmux import dmux
+    assert dmux(**{device: 0.9}).sites
+    with pytest.raises(ValueError, match="do not fit"):
+        dmux(**{device: 0.95})

@@ -13,7 +13,7 @@ from ..template import NMOS_TOP, PMOS_TOP, RAIL_WIDTH, SITE_WIDTH, snap, vplace
 PAIR_PITCH = 4 * SITE_WIDTH
 
 
-def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_length=0.48,
+def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.5, keeper_length=0.13,
          out_nmos=0.5, out_pmos=0.9):
     name = f"abwide_dmux{branches}_x1"
     selects = [f"S{i}" for i in range(branches)]
@@ -31,7 +31,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.3, keeper_len
     dyn_y = dyn_bottom + M1_WIDTH / 2
     p_bottom = snap(dyn_bottom + M1_WIDTH + R["M1.b"] + COLUMN_END)
     route_y = dyn_bottom - R["M1.b"] - M1_WIDTH / 2
-    if n_top > NMOS_TOP or p_bottom + out_pmos > PMOS_TOP or p_bottom + precharge > PMOS_TOP:
+    if n_top > NMOS_TOP or p_bottom + max(out_pmos, precharge, keeper) > PMOS_TOP:
         raise ValueError(f"{name}: strips do not fit the template")
 
     # output inverter, Y at the left edge

@@ -459,9 +459,10 @@ class Domino:
     clock_fall: float = CK_FALL
 
 
+# The characteriser keeps CK high for 1.5 ns for both cells, because a rising input's setup
+# reaches 0.8 to 0.9 ns at the slow corner.
 DOMINOES = {
-    DMUX8: Domino(DMUX8),
-    # the characteriser keeps CK high for 1.5 ns here, because a rising input's setup passes 0.9 ns at slow
+    DMUX8: Domino(DMUX8, clock_fall=CK_RISE + 1.5),
     SMUX16: Domino(SMUX16, {"VBK": LKREF}, CK_RISE + 1.5),
 }
 

@@ -1,0 +1,6 @@
+* Two abwide_inv_x1 in series from D0, so that Y follows the noise on D0
+
+.subckt study_buffer Y CK S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VREF VSS
+xfirst middle D0 VDD VSS abwide_inv_x1
+xsecond Y middle VDD VSS abwide_inv_x1
+.ends

@@ -1,0 +1,5 @@
+* Y held at VSS, so that no delay measure can find its edge
+
+.subckt study_stuck Y CK S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VREF VSS
+rstuck Y VSS 1k
+.ends

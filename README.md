@@ -48,9 +48,10 @@ every cell, study figure and fault that is not built yet.
 | `cells/NAME.cdl` | hand-written schematics that LVS compares against |
 | `verilog/NAME.v` | Verilog models, whose specify blocks are generated |
 | `lef/`, `lib/` | committed LEF and Liberty, compared with the rebuilt ones by `signoff` (`make views` refreshes them and the specify blocks) |
-| `benches/sizing/` | schematic sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1, `smux16.py` for abwide_smux16_x1 and abwide_lkref) |
+| `benches/sizing/` | schematic sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1, `smux16.py` for abwide_smux16_x1 and abwide_lkref, `band.py` for the robustness band of both) |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
 | `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate, run by it as benches |
+| `benches/study/` | the study bench (UNA, delay, energy and FOM of the 16:1 rivals), run by `signoff` on extracted netlists, and `table.py`, which writes the study table from a run's spec values |
 | `doc/` | template, characterisation, design review, budget |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs (the domino bench cases that `signoff` runs among them), `tests/faults/` the planted faults |
 
@@ -59,5 +60,6 @@ every cell, study figure and fault that is not built yet.
 - `doc/template.rst`: the cell template and the rules that set it.
 - `doc/characterisation.rst`: how the Liberty files are made and what their checks mean.
 - `doc/smux16.rst`: the split domino mux and its bias cell, with their sizes and sizing runs.
+- `doc/study.rst`: the 16:1 rivals compared at equal robustness, with the kit's mux4 tree beside them.
 - `doc/design_review.rst`: the findings of the plan's review and what covers them.
 - `doc/budget.rst`: the measured CI stage times.
