@@ -4,8 +4,8 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, and we plan for 55.
 Each stage of ``.ci/run`` prints its own wall time as ``== stage NAME: N s``.
 The times below come from one run of ``.ci/run`` on a clean clone of commit
-5fa2f22, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
-whole run took 10 minutes 41 seconds.
+81115df, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
+whole run took 32 minutes 38 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -16,51 +16,49 @@ whole run took 10 minutes 41 seconds.
      - What it runs now
    * - apt-packages
      - part of 3 min
-     - 1
+     - 0
      - nothing was missing on this machine, so apt-get was not called
    * - python-packages
      - part of 3 min
-     - 25
+     - 13
      - the venv with gdstk and pytest
    * - unit-tests
      - part of 3 min
-     - 13
-     - 339 tests
+     - 34
+     - 596 tests; the study bench's tests, which run ngspice, added about 16 s
    * - views
      - 1 min
      - 0
-     - GDS and LEF of the seven cells
+     - GDS and LEF of the nine cells
    * - extraction
      - 2 min
-     - 5
-     - ``signoff extract`` on the seven cells
+     - 3
+     - ``signoff extract`` on the nine cells
    * - liberty
      - 12 min
-     - 411
-     - both corners of abwide_inv_x1, abwide_tinv_x2 and abwide_dmux8_x1,
-       two workers
+     - 873
+     - both corners of abwide_inv_x1, abwide_tinv_x2, abwide_dmux8_x1 and
+       abwide_smux16_x1, two workers
    * - verilog
      - part of 1 min
      - 0
      - specify blocks from the committed typical Liberty
    * - signoff
-     - 23 min
-     - 187
-     - every check but routed, the two recheck benches at both corners and the
-       two faults
+     - 23 min, with the study's 6
+     - 1035
+     - every check but routed, the recheck, lkref, late-input and study
+       benches, and the six faults
 
-The study and slice stages do not exist yet, so their budget lines (6 and 8
-minutes) are not measured. Routed stops at once because there is no routed
-block.
-
-The table above predates abwide_smux16_x1 and abwide_lkref. With them, a
-local run with 8 workers on the commit that added them used 51 CPU minutes
-in the Liberty stage (6.7 minutes of wall time) and 37 CPU minutes in
-``signoff run`` (10.7 minutes, with ``-j 7``, on a Liberty of the same
-cells made a few changes earlier). Spread over 2 cores, that is about 26 and
-19 minutes, so the Liberty stage passes its 12 minute line by
-far and the whole run comes close to the 55 minutes that we plan for. The
-stage times of the 2-core CI run are printed in its log.
+The study has no stage of its own, because ``signoff run`` runs its benches
+among the other spec rows. Its 14 runs (three rivals at four conditions,
+and the delays of the two domino rivals at the slow sign-off corner) took
+704 s of single-threaded time in the run above, which is 5.9 minutes on 2
+cores, within the 6 minutes planned. The two faults that the study catches
+took 9 s each, because the faulty cells never evaluate and the bench stops
+after its first delay run. The liberty stage still misses its 12 minutes by
+2.6 minutes. The slice stage does not exist yet, so its budget line (8
+minutes) is not measured, and routed stops at once because there is no
+routed block.
 
 Liberty stage
 -------------
