@@ -216,7 +216,7 @@ The branches are drawn at 1.6 um, close to the 1.73 um that one diffusion
 strip between the well tie and the NWell edge allows. A 2.0 um branch with
 a 4 um M1 and a faster clock inverter reached about 1030 ps in the same kind
 of run, so no size within the template meets the rule at ss, -40 C. On the
-extracted cell the study bench measures about 1.4 ns there, and 0.9 ns at
+extracted cell the study bench measures 1396 ps there, and 873 ps at
 slow_1p08V_125C (the study document, section "Equal robustness"). Both
 misses stand as the pending rows ``abwide:spec:smux16_tp_ss_cold`` and
 ``abwide:spec:smux16_tp_signoff`` with the measured delays.

@@ -60,9 +60,9 @@ Note that the plan averages the pulse over its own 500 ps and Y over the
 pulse, that rule passes every amplitude up to VDD, so the tree would have no
 UNA. Averaging both over the same window is the same as comparing their
 areas, which is also how the design review worked its example of F10. For
-the domino rivals the failing amplitude is set by Y latching. A trial of
-both rules on the extracted cells at tt, 110 C, with the conventional cell's
-earlier 0.30/0.48 um keeper, gave both cells the same UNA either way.
+the domino rivals the failing amplitude is set by Y latching. A one-off run
+of both rules on the extracted cells at tt, 110 C, with the conventional
+cell's earlier 0.30/0.48 um keeper, gave both cells the same UNA either way.
 
 tp is the worst of three delays, each over all 16 branches, measured from
 the pin's 50 % point to Y's, with every input driven through two
@@ -108,7 +108,9 @@ at both sign-off corners (finding F13). The sweep
 (``benches/sizing/band.py``) draws and extracts each size in a scratch copy
 of the project and runs the study bench on it. The tables give UNA at tt,
 1.2 V, 110 C and the worst CK to Y over the 16 branches at the condition
-that limits each cell.
+that limits each cell, from one run of the sweep with the study bench of
+commit 81115df. For the sizes that the cells keep, they agree with the
+table under "Results".
 
 .. list-table:: abwide_dmux8_x1 keeper, as the conventional 16:1
    :header-rows: 1
@@ -164,12 +166,12 @@ that limits each cell.
 
 The split cell's lowest UNA is 0.776 V, and no size meets the 800 ps rule at
 ss, 1.2 V, -40 C or at ss, 1.08 V, 125 C. Its branches pull A1 up as source
-followers, so A1 reaches only about VDD less a threshold (0.57 V at ss,
--40 C), and M1 barely conducts. The 1.68 um size has its lkref replica at
-1.68 um too. The conventional cell's strongest working keeper gives
-0.696 V. Above 0.50 um it
-misses 800 ps at ss, 1.08 V, 125 C, and a 0.48 um long keeper stops the cell
-from evaluating at ss, -40 C before it gets as high.
+followers, so A1 reaches only about VDD less a threshold, and in the cold
+M1 barely conducts. The 1.68 um size has its lkref replica at 1.68 um too.
+The conventional cell's strongest working keeper gives 0.696 V. Above
+0.50 um it misses 800 ps at ss, 1.08 V, 125 C. A keeper of 0.48 um length
+wider than 0.9 um does not fit the PMOS row as one finger, so the sweep
+goes up in width at 0.13 um.
 
 The ranges do not overlap, so the band starts at the split cell's lowest
 UNA: 0.776 V to 0.816 V at tt, 1.2 V, 110 C. abwide_smux16_x1 keeps its
@@ -195,9 +197,10 @@ switch in every cycle. At -40 C and at ss its delay grows faster than the
 conventional cell's, and at ss, -40 C it takes 1396 ps from CK to Y against
 571 ps. There it does not evaluate within the 1 ns window of the 2 ns cycle,
 so it reads the wrong values in the energy run, and its energy and FOM are
-not measured. The sg13g2_mux4_1 tree draws four times the conventional
-cell's energy, because every select change moves its encoder and a row of
-mux4 cells, and its FOM is 0.28 to 0.38 of the conventional cell's.
+not measured. The sg13g2_mux4_1 tree draws 3.5 to 3.9 times the
+conventional cell's energy, because every select change moves its encoder
+and a row of mux4 cells, and its FOM is 0.28 to 0.38 of the conventional
+cell's.
 
 The input drivers draw 77 to 83 fJ an access for every rival (``drive_fj``),
 which is not in the FOM. At tt, 110 C the leakage is 7.9 nW (conventional),
