@@ -22,6 +22,10 @@ CONDITIONS = [("tt", 1.2, 110), ("tt", 1.2, -40), ("ss", 1.2, 110), ("ss", 1.2, 
               ("ss", 1.08, 125)]
 DELAY_LIMIT = 800e-12
 
+_spec = importlib.util.spec_from_file_location("study", ROOT / "benches" / "study" / "study.py")
+study = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(study)
+
 # an edit is (file, devices or None for the whole file, old text, new text)
 Variant = namedtuple("Variant", "name cells rival edits")
 
@@ -146,9 +150,6 @@ def header(condition):
 def measure(task):
     """(task, value) of one run; value None means not measured, a string is an error."""
     name, rival, kind, condition, header_path, netlist = task
-    spec = importlib.util.spec_from_file_location("study", ROOT / "benches" / "study" / "study.py")
-    study = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(study)
     folder = WORK / name / "runs" / f"{kind}_{short(condition)}"
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -226,7 +226,8 @@ def common(rival, header, netlist, vdd):
 
 # ngspice
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, may_fail=()):
+    """stdout and the measures of may_fail that found no crossing; any other failed measure fails the run."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -250,6 +251,9 @@ def run_ngspice(folder, name, text):
             bad.append(line.strip())
     if bad:
         raise BenchError(f"ngspice reported {bad[0]!r}, see {log}")
+    unexpected = failed - set(may_fail)
+    if unexpected:
+        raise BenchError(f"ngspice could not measure {', '.join(sorted(unexpected))}, see {log}")
     return done.stdout, failed
 
 
@@ -330,9 +334,7 @@ def una_deck(rival, header, netlist, vdd, amplitude):
 def una(rival, header, netlist, vdd, folder, steps=BISECTION_STEPS):
     """Bisect the noise amplitude between 0 and VDD; returns (UNA in V, [(amplitude, failed)])."""
     def fails(amplitude, name):
-        text, failed = run_ngspice(folder, name, una_deck(rival, header, netlist, vdd, amplitude))
-        if failed:
-            raise BenchError(f"the noise run could not measure {', '.join(sorted(failed))}")
+        text, _ = run_ngspice(folder, name, una_deck(rival, header, netlist, vdd, amplitude))
         found = read_values(text, ["area_y", "area_noise", "y_end"])
         return noise_fails(found["area_y"], found["area_noise"], found["y_end"], vdd)
 
@@ -382,10 +384,7 @@ def delay_figures(rival, header, netlist, vdd, folder, kinds=None):
         values = common(rival, header, netlist, vdd)
         values.update({"SOURCES": sources, "DRIVERS": drivers, "MEASURES": "\n".join(measures),
                        "STOP": f"{(BRANCHES + 2) * DELAY_CYCLE:.6g}"})
-        text, failed = run_ngspice(folder, f"delay_{kind}", fill("delay.sp", values))
-        unknown = failed - set(names)
-        if unknown:
-            raise BenchError(f"ngspice could not measure {', '.join(sorted(unknown))}")
+        text, failed = run_ngspice(folder, f"delay_{kind}", fill("delay.sp", values), may_fail=names)
         if failed:
             first = min(failed, key=lambda name: (names[name][0], names[name][1] != "rise"))
             raise NotMeasured(f"{rival.name}: Y never crossed VDD/2 after the input in {first} "
@@ -416,9 +415,7 @@ def energy_figures(rival, header, netlist, vdd, folder, accesses=None):
     values.update({"SOURCES": sources, "DRIVERS": drivers, "MEASURES": "\n".join(measures),
                    "STOP": f"{last:.6g}", "FROM": f"{first:.6g}", "TO": f"{last:.6g}"})
     names = ["charge_vdd", "charge_vref", "charge_drive", "leak_vdd", "leak_vref", *expected]
-    text, failed = run_ngspice(folder, "energy", fill("energy.sp", values))
-    if failed:
-        raise BenchError(f"ngspice could not measure {', '.join(sorted(failed))}")
+    text, _ = run_ngspice(folder, "energy", fill("energy.sp", values))
     found = read_values(text, names)
     wrong = [name for name, level in expected.items() if abs(found[name] - level * vdd) > LEVEL * vdd]
     if wrong:
