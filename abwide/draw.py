@@ -30,6 +30,10 @@ EDGE_TO_COLUMN = R["Cnt.c"] + CONTACT / 2
 # centre of a contact column to the centre of the next minimum gate
 TO_GATE = CONTACT / 2 + R["Cnt.f"] + GATE_LENGTH / 2
 
+# smallest contacted diffusion, and the distance from a narrower gate to its contacts
+COLUMN_HEIGHT = snap(CONTACT + 2 * R["Cnt.c"])
+NARROW_TO_COLUMN = max(R["Cnt.f"], R["Gat.d"] + R["Cnt.c"])
+
 
 @dataclass
 class Shape:
@@ -117,27 +121,63 @@ def contact(cell, x, y):
 
 @dataclass
 class Strip:
-    """A row of transistors along one diffusion strip, gates vertical."""
+    """A row of transistors along one diffusion strip, gates vertical.
+
+    bottom and top bound the channel. landing bounds the Activ around the
+    contact columns, which is taller than the channel in a strip narrower
+    than a contact.
+    """
     bottom: float
     top: float
     left: float
     right: float
     columns: dict
     gates: list
+    landing: tuple
 
 
-def strip(cell, items, left, bottom, width):
+def gate_offset(width, length=GATE_LENGTH):
+    """Centre of a contact column to the centre of the nearest gate, in a strip this wide."""
+    gap = R["Cnt.f"] if width >= COLUMN_HEIGHT - 1e-9 else NARROW_TO_COLUMN
+    return CONTACT / 2 + gap + length / 2
+
+
+def strip(cell, items, left, bottom, width, grow=None):
     """Draw Activ, gates and contact columns from left to right.
 
     items holds ("c", net) for a contacted column and ("g", name) for a gate.
     A third entry pushes the centre right to that x, a fourth sets a gate's
     length. Gates that follow each other share uncontacted diffusion.
+
+    A strip narrower than a contact is drawn as a dog-bone. Each column gets a
+    landing one contact tall, grown "up" or "down" from the channel as grow
+    says, and the gates stand at least Gat.d off the landings, so the channel
+    and the width that LVS extracts stay as drawn.
     """
+    if grow not in (None, "up", "down"):
+        raise ValueError(f"{cell.name}: grow must be 'up' or 'down', not {grow!r}")
+    if not width >= R["Act.a"] - 1e-9:
+        raise ValueError(f"{cell.name}: a strip {width:.3f} um wide is under Act.a ({R['Act.a']} um)")
+    if abs(snap(width) - width) > 1e-9:
+        raise ValueError(f"{cell.name}: a strip {width:.4f} um wide is off the {R['grid']} um grid")
     top = bottom + width
-    ys = contact_row(bottom + R["Cnt.c"], top - R["Cnt.c"])
+    narrow = width < COLUMN_HEIGHT - 1e-9
+    if not narrow:
+        landing = (bottom, top)
+    elif grow is None:
+        raise ValueError(f"{cell.name}: a strip {width:.3f} um wide is narrower than a contact landing "
+                         f"({COLUMN_HEIGHT} um) and needs grow='up' or 'down'")
+    elif grow == "up":
+        landing = (bottom, snap(bottom + COLUMN_HEIGHT))
+    else:
+        landing = (snap(top - COLUMN_HEIGHT), top)
+    beside_column = NARROW_TO_COLUMN if narrow else R["Cnt.f"]
+
+    ys = contact_row(landing[0] + R["Cnt.c"], landing[1] - R["Cnt.c"])
     x = left
     previous = None
     columns = {}
+    centres = []
     gates = []
     for item in items:
         kind = item[0]
@@ -145,13 +185,14 @@ def strip(cell, items, left, bottom, width):
             if previous is None:
                 x0 = left + R["Cnt.c"]
             else:
-                x0 = x + R["Cnt.f"]
+                x0 = x + beside_column if previous == "g" else x + R["Cnt.f"]
             centre = snap(x0 + CONTACT / 2)
             if len(item) > 2 and item[2] is not None:
                 if item[2] < centre - 1e-9:
                     raise ValueError(f"{cell.name}: column {item[1]} wanted at {item[2]}, earliest {centre}")
                 centre = snap(item[2])
             columns.setdefault(item[1], []).append(centre)
+            centres.append(centre)
             x = centre + CONTACT / 2
             for y in ys:
                 contact(cell, centre, y)
@@ -161,7 +202,7 @@ def strip(cell, items, left, bottom, width):
             if previous is None:
                 raise ValueError(f"{cell.name}: a strip must start with a contact column")
             length = item[3] if len(item) > 3 else GATE_LENGTH
-            gap = R["Cnt.f"] if previous == "c" else R["Gat.b"]
+            gap = beside_column if previous == "c" else R["Gat.b"]
             centre = snap(x + gap + length / 2)
             if len(item) > 2 and item[2] is not None:
                 if item[2] < centre - 1e-9:
@@ -174,7 +215,18 @@ def strip(cell, items, left, bottom, width):
         raise ValueError(f"{cell.name}: a strip must end with a contact column")
     right = x + R["Cnt.c"]
     cell.rect("Activ.drawing", left, bottom, right, top)
-    return Strip(bottom, top, left, right, columns, gates)
+
+    # dog-bone landings
+    if narrow:
+        # Act.b also covers the notch that a channel leaves between two landings.
+        for before, after in zip(centres, centres[1:]):
+            notch = (after - before) - 2 * EDGE_TO_COLUMN
+            if 1e-9 < notch < R["Act.b"] - 1e-9:
+                raise ValueError(f"{cell.name}: landings at {before} and {after} leave a {notch:.3f} um notch, "
+                                 f"under Act.b ({R['Act.b']} um)")
+        for centre in centres:
+            cell.rect("Activ.drawing", centre - EDGE_TO_COLUMN, landing[0], centre + EDGE_TO_COLUMN, landing[1])
+    return Strip(bottom, top, left, right, columns, gates, landing)
 
 
 def gate(cell, x, y0, y1, length=GATE_LENGTH):
@@ -215,10 +267,6 @@ def to_rail(cell, strip_, net):
 VIA = R["V1.a"]
 VIA_PAD_X = snap(VIA + 2 * R["V1.c1"])
 VIA_PAD_Y = max(VIA + 2 * R["V1.c"], snap(math.ceil(R["M1.d"] / VIA_PAD_X / 0.01) * 0.01))
-
-# smallest contacted diffusion, and the distance from a narrower gate to its contacts
-COLUMN_HEIGHT = snap(CONTACT + 2 * R["Cnt.c"])
-NARROW_TO_COLUMN = max(R["Cnt.f"], R["Gat.d"] + R["Cnt.c"])
 
 
 def via1(cell, x, y, net, poly=False):

@@ -3,8 +3,8 @@
 import math
 
 from ..draw import (
-    COLUMN_END, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, TO_GATE, Cell,
-    column_to, frame, gate, poly_contact, poly_pad, strip, to_rail,
+    COLUMN_END, COLUMN_HEIGHT, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_PAD_LONG, M1_WIDTH, POLY_PAD, Cell,
+    column_to, frame, gate, gate_offset, poly_contact, poly_pad, strip, to_rail,
 )
 from ..rules import RULES as R
 from ..template import NMOS_TOP, PMOS_TOP, RAIL_WIDTH, SITE_WIDTH, snap, vplace
@@ -27,26 +27,38 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.5, keeper_len
     n_bottom = snap(d_y + POLY_PAD / 2 + R["Gat.b"] + R["Gat.c"])
     n_top = n_bottom + branch
     s_y = snap(n_top + R["Gat.c"] + R["Gat.b"] + POLY_PAD / 2)
-    dyn_bottom = s_y + M1_PAD_LONG / 2 + R["M1.b"]
+    # With narrow branch devices the CK landing under the DYN line would reach down onto the foot,
+    # so we hold the line high enough for that landing to keep M1.b from the foot's columns.
+    above_foot = NMOS_TOP - COLUMN_END + R["M1.b"] + M1_PAD_LONG + R["M1.b"]
+    dyn_bottom = max(s_y + M1_PAD_LONG / 2 + R["M1.b"], above_foot)
     dyn_y = dyn_bottom + M1_WIDTH / 2
     p_bottom = snap(dyn_bottom + M1_WIDTH + R["M1.b"] + COLUMN_END)
     route_y = dyn_bottom - R["M1.b"] - M1_WIDTH / 2
-    if n_top > NMOS_TOP or p_bottom + max(out_pmos, precharge, keeper) > PMOS_TOP:
+    # narrow strips grow their landings away from the well, the branch array upwards
+    array_top = n_bottom + max(branch, COLUMN_HEIGHT)
+    pmos_top = p_bottom + max(out_pmos, precharge, keeper, COLUMN_HEIGHT)
+    if array_top > NMOS_TOP or pmos_top > PMOS_TOP:
         raise ValueError(f"{name}: strips do not fit the template")
+    # the foot hangs from the NMOS top, and its F column must keep M1.b from the VSS rail
+    foot_floor = RAIL_WIDTH / 2 + R["M1.b"] + M1_END - R["Cnt.c"]
+    if NMOS_TOP - foot < foot_floor - 1e-9:
+        raise ValueError(f"{name}: a {foot} um foot brings its F column within M1.b of the VSS rail")
 
     # output inverter, Y at the left edge
     left = R["Act.b"] / 2
     y_x = left + EDGE_TO_COLUMN
     inverter_x = snap(y_x + M1_WIDTH / 2 + R["M1.b"] + CONTACT / 2 + M1_END)
-    nout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VSS")], left, NMOS_TOP - out_nmos, out_nmos)
-    pout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VDD")], left, p_bottom, out_pmos)
+    nout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VSS")], left, NMOS_TOP - out_nmos, out_nmos,
+                 grow="down")
+    pout = strip(cell, [("c", "Y"), ("g", "DYN", inverter_x), ("c", "VDD")], left, p_bottom, out_pmos, grow="up")
     gate(cell, inverter_x, nout.bottom - R["Gat.c"], pout.top + R["Gat.c"])
     poly_pad(cell, inverter_x, dyn_y)
     y_bar = cell.metal(y_x - M1_WIDTH / 2, nout.bottom + COLUMN_END, y_x + M1_WIDTH / 2, pout.top - COLUMN_END, "Y")
 
     # keeper, gate from Y on the route under the DYN line
     keep_left = pout.right + R["Act.b"]
-    kstrip = strip(cell, [("c", "VDD"), ("g", "Y", None, keeper_length), ("c", "DYN")], keep_left, p_bottom, keeper)
+    kstrip = strip(cell, [("c", "VDD"), ("g", "Y", None, keeper_length), ("c", "DYN")], keep_left, p_bottom, keeper,
+                   grow="up")
     keeper_x = kstrip.gates[0][1]
     gate(cell, keeper_x, route_y - POLY_PAD / 2, kstrip.top + R["Gat.c"], keeper_length)
     poly_pad(cell, keeper_x, route_y)
@@ -72,7 +84,7 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.5, keeper_len
             ("g", f"D{high}", base + PAIR_PITCH - d_offset),
         ]
     items.append(("c", "F", x0 + branches // 2 * PAIR_PITCH))
-    array = strip(cell, items, x0 - EDGE_TO_COLUMN, n_bottom, branch)
+    array = strip(cell, items, x0 - EDGE_TO_COLUMN, n_bottom, branch, grow="up")
 
     for net, centre, _ in array.gates:
         pair_base = x0 + math.floor((centre - x0) / PAIR_PITCH) * PAIR_PITCH
@@ -93,10 +105,10 @@ def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.5, keeper_len
 
     # foot and precharge share the CK gate at the right end
     foot_left = array.right + R["Act.b"]
-    ck_x = foot_left + EDGE_TO_COLUMN + TO_GATE
+    ck_x = foot_left + EDGE_TO_COLUMN + gate_offset(min(foot, precharge))
     ck_x = vplace(math.ceil((ck_x - vplace(0)) / SITE_WIDTH - 1e-9))
-    fstrip = strip(cell, [("c", "F"), ("g", "CK", ck_x), ("c", "VSS")], foot_left, NMOS_TOP - foot, foot)
-    pstrip = strip(cell, [("c", "DYN"), ("g", "CK", ck_x), ("c", "VDD")], foot_left, p_bottom, precharge)
+    fstrip = strip(cell, [("c", "F"), ("g", "CK", ck_x), ("c", "VSS")], foot_left, NMOS_TOP - foot, foot, grow="down")
+    pstrip = strip(cell, [("c", "DYN"), ("g", "CK", ck_x), ("c", "VDD")], foot_left, p_bottom, precharge, grow="up")
     gate(cell, ck_x, fstrip.bottom - R["Gat.c"], pstrip.top + R["Gat.c"])
     ck_top = dyn_bottom - R["M1.b"]
     ck_y = snap(ck_top - M1_PAD_LONG / 2)
