@@ -62,7 +62,9 @@ rules: | $(VENV)/.installed
 unit: | $(VENV)/.installed
 	@$(STAGE) unit-tests $(PY) -m pytest -q
 
+# the range corners of the domino cells have no Liberty, so they take a configuration of their own
 signoff: all
+	@$(STAGE) signoff-range $(SIGNOFF) run signoff/abwide_range.toml
 	@$(STAGE) signoff $(SIGNOFF) run signoff/abwide.toml
 
 test: unit signoff
