@@ -1,24 +1,26 @@
 * abwide_dmux8_x1 domino one-hot mux, 8 inputs
 *
-* The branch devices (0.6 um) and the foot (1.2 um) are the plan's sizes and were not swept.
-* The output inverter is 0.5/0.9 um so that it fits the PMOS rows of the template.
+* The output inverter is 0.5/0.9 um so that it fits the PMOS rows of the template. The branch
+* devices (0.6 um) are as wide as the template holds them.
 *
-* MK is sized for robustness. The UNA band that every domino cell shares starts at the lowest
-* UNA of abwide_smux16_x1, which this cell cannot reach, so MK is the strongest keeper with which
-* two of these cells and an OR2 still evaluate within 800 ps at every study condition and at both
-* sign-off corners. The figures are from the study bench (benches/study/study.py) on extracted
-* netlists, in a sweep of MK widths. UNA is at tt, 1.2 V, 110 C, and the last column is the worst
-* CK to Y over the 16 branches at ss, 1.08 V, 125 C, the condition that limits MK.
+* MK is sized for the operating range. It is close to the strongest keeper with which the cell
+* evaluates within 800 ps at the range corners in every one of 30 mismatch samples, and it has the
+* highest UNA of the sizes that do. The sweep is benches/sizing/band.py on extracted netlists. UNA
+* is that of two cells and an OR2 at tt, 1.2 V, 110 C. CK to Y is the cell alone, one branch on, at
+* sf, 1.08 V, -40 C, the condition that limits MK, nominal and worst of the 30 samples.
 *
-* MK w/l (um)   UNA (V)   CK to Y, ss 1.08 V 125 C (ps)
-* 0.30/0.48     0.537     407
-* 0.45/0.13     0.677     633
-* 0.49/0.13     0.691     735
-* 0.50/0.13     0.696     771
-* 0.51/0.13     0.701     815
+* MK w/l (um)   MF (um)   branch (um)   UNA (V)   CK to Y (ps)   worst sample (ps)
+* 0.30/0.13     1.2       0.6           0.626     407            549
+* 0.32/0.13     1.2       0.6           0.630     443            642
+* 0.34/0.13     1.2       0.6           0.640     490            801
+* 0.36/0.13     1.2       0.6           0.645     554            1186
+* 0.34/0.13     1.8       0.6           0.621     416            598
+* 0.36/0.13     1.8       0.6           0.626     456            728
+* 0.38/0.13     1.8       0.6           0.635     511            997
+* 0.30/0.13     1.2       0.45          0.659     895            1787
 *
-* The sweep is benches/sizing/band.py. MK wider than 0.9 um does not fit the PMOS row as one
-* finger.
+* A wider foot buys delay and costs UNA in about equal measure. A foot wider than 1.83 um brings
+* its F column within M1.b of the VSS rail.
 *
 .SUBCKT abwide_dmux8_x1 Y CK S0 S1 S2 S3 S4 S5 S6 S7 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS
 *.PININFO CK:I D0:I D1:I D2:I D3:I D4:I D5:I D6:I D7:I S0:I S1:I S2:I S3:I S4:I S5:I S6:I S7:I Y:O VDD:B VSS:B
@@ -40,7 +42,7 @@ MD5 X5 D5 F VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MD6 X6 D6 F VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MD7 X7 D7 F VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MF F CK VSS VSS sg13_lv_nmos m=1 w=1.2u l=0.13u ng=1
-MK DYN Y VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
+MK DYN Y VDD VDD sg13_lv_pmos m=1 w=0.32u l=0.13u ng=1
 MNY Y DYN VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
 MPY Y DYN VDD VDD sg13_lv_pmos m=1 w=0.9u l=0.13u ng=1
 .ENDS

@@ -13,7 +13,7 @@ from ..template import NMOS_TOP, PMOS_TOP, RAIL_WIDTH, SITE_WIDTH, snap, vplace
 PAIR_PITCH = 4 * SITE_WIDTH
 
 
-def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.5, keeper_length=0.13,
+def dmux(branches=8, branch=0.6, foot=1.2, precharge=0.8, keeper=0.32, keeper_length=0.13,
          out_nmos=0.5, out_pmos=0.9):
     name = f"abwide_dmux{branches}_x1"
     selects = [f"S{i}" for i in range(branches)]
