@@ -136,8 +136,81 @@ def test_buffer_una_matches_its_dc_transfer(kit, monkeypatch):
 def test_capacitor_energy_is_half_cv2_per_access(kit):
     header, netlist, folder = kit()
     found = study.energy_figures(CAPACITOR, header, netlist, VDD, folder)
-    assert found["energy"] == pytest.approx(0.5 * 1e-12 * VDD ** 2, rel=0.05)
+    assert found["energy"] == pytest.approx(0.5 * 1e-12 * VDD ** 2, rel=0.05, abs=0)
     assert found["drive"] > 0
+
+
+# pin energy
+
+PIN_C = 10e-15
+
+
+def pin_load(tmp_path, pin, domino=False):
+    """The ideal mux of capacitor.sp with PIN_C from one of its pins to VSS."""
+    text = (CASES / "capacitor.sp").read_text()
+    assert text.count(".ends") == 1
+    path = tmp_path / "pin_load.sp"
+    path.write_text(text.replace(".ends", f"cpin {pin} VSS {PIN_C:g}\n.ends"))
+    return study.Rival("pin_load", "study_capacitor", path, domino)
+
+
+def data_rises(accesses, bit):
+    # the settling cycle holds every data bit low
+    count, level = 0, 0
+    for _, data in accesses:
+        count += data[bit] and not level
+        level = data[bit]
+    return count
+
+
+def select_rises(accesses, branch):
+    # the settling cycle selects the branch eight away from the first access's
+    count, selected = 0, (accesses[0][0] + 8) % 16
+    for now, _ in accesses:
+        count += now == branch and selected != branch
+        selected = now
+    return count
+
+
+def with_d3(bits):
+    return [(branch, [*data[:3], bit, *data[4:]]) for (branch, data), bit in zip(study.access_sequence(), bits)]
+
+
+def test_rise_counts_of_the_pin_cases():
+    # the counts that the measured cases below rest on, by hand
+    assert data_rises(with_d3([0, 1, 1, 0, 0, 0] + [1] * 10), 3) == 2
+    assert data_rises(with_d3([0] * 16), 3) == 0
+    accesses = study.access_sequence()
+    assert [select_rises(accesses, branch) for branch in range(16)] == \
+        [sum(1 for index, (now, _) in enumerate(accesses) if now == branch and
+             (index == 0 or accesses[index - 1][0] != branch)) for branch in range(16)]
+
+
+@pytest.mark.parametrize("case", ["data twice", "data never", "select", "clock"])
+def test_pin_energy_is_the_charge_of_each_rise(kit, tmp_path, case):
+    # Two rises and one fall on D3 tell a count of falls, or of both edges, from a count of rises.
+    header, netlist, folder = kit()
+    accesses = study.access_sequence()
+    if case == "data twice":
+        accesses = with_d3([0, 1, 1, 0, 0, 0] + [1] * 10)
+        rival, rises = pin_load(tmp_path, "D3"), data_rises(accesses, 3)
+    elif case == "data never":
+        accesses = with_d3([0] * 16)
+        rival, rises = pin_load(tmp_path, "D3"), 0
+    elif case == "select":
+        branch = max(range(16), key=lambda number: select_rises(accesses, number))
+        rival, rises = pin_load(tmp_path, f"S{branch}"), select_rises(accesses, branch)
+        assert rises >= 2
+    else:
+        rival, rises = pin_load(tmp_path, "CK", domino=True), 16
+    found = study.energy_figures(rival, header, netlist, VDD, folder, accesses)
+    unit = PIN_C * VDD ** 2 / 16
+    # abs=0, because approx's default absolute tolerance of 1e-12 would pass any charge in coulombs
+    if rises:
+        assert found["pins"] == pytest.approx(rises * unit, rel=0.02, abs=0)
+    else:
+        assert abs(found["pins"]) < 0.01 * unit
+    assert found["drive"] > found["pins"]
 
 
 def test_static_rival_energy_well_above_its_leakage(kit):
@@ -205,9 +278,9 @@ def test_noise_judgement(mean_y, mean_noise, y_end, fails):
 
 def test_noise_averages_span_the_pulse_start_to_the_ck_fall():
     start, end, ck_fall = study.noise_window()
-    assert start == pytest.approx(study.CYCLE / 2 + study.NOISE_AFTER)
-    assert end == pytest.approx(start + study.NOISE_TOP + 2 * study.EDGE)
-    assert ck_fall == pytest.approx(study.CYCLE / 2 + study.NOISE_CK - study.EDGE / 2)
+    assert start == pytest.approx(study.CYCLE / 2 + study.NOISE_AFTER, abs=0)
+    assert end == pytest.approx(start + study.NOISE_TOP + 2 * study.EDGE, abs=0)
+    assert ck_fall == pytest.approx(study.CYCLE / 2 + study.NOISE_CK - study.EDGE / 2, abs=0)
     # a delayed copy of the pulse has the pulse's own area, so it passes
     assert not study.noise_fails(1.0, 1.0, 0.0, VDD)
 
@@ -277,6 +350,14 @@ def test_pwl_skips_edges_to_the_present_level():
 
 # failed runs and missing figures
 
+def without(output, name):
+    return re.sub(rf"(?m)^figure {name} = .*\n", "", output)
+
+
+def replaced(output, name, value):
+    return re.sub(rf"(?m)^figure {name} = .*$", f"figure {name} = {value}", output)
+
+
 def una_output(area_y="1e-10", area_noise="2e-10", y_end="1.0"):
     return f"figure area_y = {area_y}\nfigure area_noise = {area_noise}\nfigure y_end = {y_end}\n"
 
@@ -311,20 +392,109 @@ def test_una_that_passes_at_vdd_fails(fake_ngspice, tmp_path):
         study.una(BUFFER, tmp_path / "h", tmp_path / "n", VDD, folder, steps=2)
 
 
+def rise_charges():
+    """A charge for every rise of the standard sequence, CK's included, all of them different."""
+    windows = study.rise_windows(study.energy_waves(study.access_sequence(), True), study.CYCLE, 17 * study.CYCLE)
+    return {name: (number + 1) * 1e-16 for number, name in enumerate(windows)}
+
+
+RISES = rise_charges()
+
+
 def energy_output(samples=None, charge_vdd="-2.4e-13"):
     samples = samples or {f"y_{index}": VDD * (1 - index % 2) for index in range(16)}
     lines = [f"figure charge_vdd = {charge_vdd}", "figure charge_vref = -1.6e-13", "figure charge_drive = -4e-14",
              "figure leak_vdd = -1e-8", "figure leak_vref = -1.6e-8"]
     lines += [f"figure {name} = {value:.9g}" for name, value in samples.items()]
+    lines += [f"figure {name} = {value:.9g}" for name, value in RISES.items()]
     return "\n".join(lines) + "\n"
 
 
 def test_energy_from_a_complete_output(fake_ngspice, tmp_path):
     folder = fake_ngspice(energy_output())
     found = study.energy_figures(CAPACITOR, tmp_path / "h", tmp_path / "n", VDD, folder)
-    assert found["energy"] == pytest.approx(VDD * (2.4e-13 + 1e-14) / 16)
-    assert found["drive"] == pytest.approx(VDD * 4e-14 / 16)
-    assert found["leakage"] == pytest.approx(VDD * (1e-8 + 1e-9))
+    assert found["energy"] == pytest.approx(VDD * (2.4e-13 + 1e-14) / 16, abs=0)
+    assert found["drive"] == pytest.approx(VDD * 4e-14 / 16, abs=0)
+    assert found["leakage"] == pytest.approx(VDD * (1e-8 + 1e-9), abs=0)
+    # a static rival has no CK rises
+    static = sum(value for name, value in RISES.items() if not name.startswith("rise_ck_"))
+    assert found["pins"] == pytest.approx(VDD * static / 16, abs=0)
+    domino = study.Rival("capacitor", "study_capacitor", CASES / "capacitor.sp", True)
+    found = study.energy_figures(domino, tmp_path / "h", tmp_path / "n", VDD, folder)
+    assert found["pins"] == pytest.approx(VDD * sum(RISES.values()) / 16, abs=0)
+
+
+def test_every_rise_is_measured_once():
+    static = study.rise_windows(study.energy_waves(study.access_sequence(), False), study.CYCLE, 17 * study.CYCLE)
+    assert not [name for name in static if name.startswith("rise_ck_")]
+    assert [name for name in RISES if name.startswith("rise_ck_")] == [f"rise_ck_{index}" for index in range(1, 17)]
+    accesses = study.access_sequence()
+    for bit in range(16):
+        assert len([name for name in RISES if name.startswith(f"rise_d{bit}_")]) == data_rises(accesses, bit)
+        assert len([name for name in RISES if name.startswith(f"rise_s{bit}_")]) == select_rises(accesses, bit)
+
+
+@pytest.mark.parametrize("output, message", [
+    (without(energy_output(), "rise_ck_16"), "no rise_ck_16"),
+    (without(energy_output(), next(iter(RISES))), f"no {next(iter(RISES))}"),
+    (replaced(energy_output(), next(iter(RISES)), "1e-16C"), "not a number"),
+    (replaced(energy_output(), "rise_ck_3", "nan"), "nan"),
+    (energy_output() + "meas tran rise_ck_3 integ i(vsense_ck) from=5.975e-09 to=6.875e-09 failed!\n",
+     "could not measure rise_ck_3"),
+])
+def test_energy_without_a_pin_charge_fails(fake_ngspice, tmp_path, output, message):
+    folder = fake_ngspice(output)
+    domino = study.Rival("capacitor", "study_capacitor", CASES / "capacitor.sp", True)
+    with pytest.raises(study.BenchError, match=message):
+        study.energy_figures(domino, tmp_path / "h", tmp_path / "n", VDD, folder)
+
+
+# charge windows
+
+def one_pin(*edges, start=0):
+    return {"d0": (start, list(edges))}
+
+
+FIRST, LAST = 2e-9, 10e-9
+
+
+def test_charge_window_spans_the_rise():
+    windows = study.rise_windows(one_pin((3e-9, 1), (5e-9, 0), (7e-9, 1)), FIRST, LAST)
+    assert list(windows) == ["rise_d0_1", "rise_d0_2"]
+    pin, begin, end = windows["rise_d0_2"]
+    assert pin == "d0"
+    assert begin == pytest.approx(7e-9 - study.EDGE / 2, abs=0)
+    assert end == pytest.approx(7e-9 + study.PIN_WINDOW, abs=0)
+
+
+def test_falls_repeats_and_the_settling_cycle_have_no_window():
+    assert study.rise_windows(one_pin((1e-9, 1), (3e-9, 1), (5e-9, 0)), FIRST, LAST) == {}
+    assert study.rise_windows(one_pin((3e-9, 0), start=1), FIRST, LAST) == {}
+    assert study.rise_windows(one_pin((LAST, 1)), FIRST, LAST) == {}
+
+
+@pytest.mark.parametrize("gap, passes", [(0.0, True), (-1e-12, False)])
+def test_next_edge_of_the_pin_ends_the_window(gap, passes):
+    fall = 3e-9 + study.PIN_WINDOW + study.EDGE / 2 + gap
+    if passes:
+        assert list(study.rise_windows(one_pin((3e-9, 1), (fall, 0)), FIRST, LAST)) == ["rise_d0_1"]
+    else:
+        with pytest.raises(study.BenchError, match="inside the charge window"):
+            study.rise_windows(one_pin((3e-9, 1), (fall, 0)), FIRST, LAST)
+
+
+@pytest.mark.parametrize("centre, passes", [
+    (FIRST + study.EDGE / 2, True),
+    (FIRST + study.EDGE / 2 - 1e-12, False),
+    (LAST - study.PIN_WINDOW, True),
+    (LAST - study.PIN_WINDOW + 1e-12, False),
+])
+def test_window_must_lie_in_the_counted_cycles(centre, passes):
+    if passes:
+        assert len(study.rise_windows(one_pin((centre, 1)), FIRST, LAST)) == 1
+    else:
+        with pytest.raises(study.BenchError, match="leaves"):
+            study.rise_windows(one_pin((centre, 1)), FIRST, LAST)
 
 
 @pytest.mark.parametrize("index, offset, passes", [
@@ -373,15 +543,8 @@ def test_fom_units():
 # whole command
 
 DELAY_FIGURES = ["tp_ck_ps", "tp_data_ps", "tp_select_ps", "tp_ps"]
-FIGURES = [*DELAY_FIGURES, "una", "energy_fj", "power_uw", "drive_fj", "leak_nw", "energy_over_leak", "fom"]
-
-
-def without(output, name):
-    return re.sub(rf"(?m)^figure {name} = .*\n", "", output)
-
-
-def replaced(output, name, value):
-    return re.sub(rf"(?m)^figure {name} = .*$", f"figure {name} = {value}", output)
+FIGURES = [*DELAY_FIGURES, "una", "energy_fj", "power_uw", "drive_fj", "leak_nw", "energy_over_leak", "pins_fj",
+           "total_fj", "fom", "fom_total"]
 
 
 def complete_output():
@@ -415,6 +578,12 @@ def test_main_prints_every_figure(fake_ngspice, tmp_path, capsys):
     assert found["tp_select_ps"] == pytest.approx(185.0)
     assert found["tp_ps"] == pytest.approx(185.0)
     assert found["una"] == pytest.approx(VDD / 2 ** 9)
+    pins = VDD * sum(RISES.values()) / 16
+    assert found["pins_fj"] == pytest.approx(pins * 1e15, rel=1e-5)
+    assert found["total_fj"] == pytest.approx(found["energy_fj"] + found["pins_fj"], rel=1e-5)
+    total = VDD * (2.4e-13 + 1e-14) / 16 + pins
+    assert found["fom_total"] == pytest.approx(study.fom(VDD / 2 ** 9, total, 185e-12), rel=1e-5)
+    assert found["fom_total"] < found["fom"]
 
 
 def test_main_prints_the_delays_alone(fake_ngspice, tmp_path, capsys):
@@ -460,6 +629,8 @@ def test_main_refuses_unknown_arguments(fake_ngspice, tmp_path, capsys, argv):
     (complete_output(), 3),
     (without(complete_output(), "select_rise_7"), 0),
     (without(complete_output(), "charge_vdd"), 0),
+    (without(complete_output(), "rise_ck_1"), 0),
+    (replaced(complete_output(), "rise_ck_2", "-"), 0),
     (without(complete_output(), "y_end"), 0),
     (replaced(complete_output(), "leak_vref", "nan"), 0),
     (replaced(complete_output(), "data_rise_3", "1.63e-10ps"), 0),

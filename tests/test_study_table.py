@@ -38,6 +38,66 @@ def test_fom_is_normalised_to_the_conventional_cell_at_the_same_condition(tmp_pa
     assert table.normalised(values, "study_split", "tt", -40) is None
 
 
+def rows(text):
+    """The list-table's rows as lists of cells, the heading row first."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            found.append([line[7:]])
+        elif line.startswith("     - "):
+            found[-1].append(line[7:])
+    return found
+
+
+def row(text, label, condition):
+    heading, *body = rows(text)
+    match = [cells for cells in body if cells[:2] == [label, condition]]
+    assert len(match) == 1
+    return dict(zip(heading, match[0]))
+
+
+def test_fom_with_pins_is_normalised_to_the_conventional_cell_apart_from_the_own_fom(tmp_path):
+    # the own FOM and the FOM with pins differ in every log, so that a swap shows
+    spec = run(tmp_path, {
+        ("study_conv", TT_HOT): "fom = 0.5\nfom_total = 0.4\npins_fj = 10.26\n",
+        ("study_conv", SS_HOT): "fom = 0.25\nfom_total = 0.1\n",
+        ("study_split", TT_HOT): "fom = 0.1\nfom_total = 0.2\npins_fj = 21.94\n",
+        ("study_split", SS_HOT): "fom = 0.1\nfom_total = 0.05\n",
+    })
+    values = table.read_values(spec)
+    assert table.normalised(values, "study_split", "tt", 110, "fom_total") == pytest.approx(0.5)
+    assert table.normalised(values, "study_split", "ss", 110, "fom_total") == pytest.approx(0.5)
+    assert table.normalised(values, "study_conv", "ss", 110, "fom_total") == pytest.approx(1.0)
+    text = table.table(values, "run A")
+    split = row(text, "abwide_smux16_x1", "tt, 110 C")
+    assert split["FOM / conventional"] == "0.200"
+    assert split["FOM with pins / conventional"] == "0.500"
+    assert split["Pins (fJ)"] == "21.9"
+    assert row(text, "conventional 16:1", "tt, 110 C")["Pins (fJ)"] == "10.3"
+    assert row(text, "abwide_smux16_x1", "ss, 110 C")["FOM with pins / conventional"] == "0.500"
+
+
+def test_every_row_has_every_column(tmp_path):
+    text = table.table(table.read_values(run(tmp_path, {})), "run A")
+    heading, *body = rows(text)
+    assert heading == ["Rival", "Condition", "UNA (V)", "CK to Y (ps)", "D to Y (ps)", "S to Y (ps)", "Energy (fJ)",
+                       "Pins (fJ)", "P (uW)", "FOM", "FOM / conventional", "FOM with pins / conventional"]
+    assert len(body) == 12
+    assert all(len(cells) == len(heading) for cells in body)
+
+
+@pytest.mark.parametrize("logs", [
+    {("study_conv", TT_HOT): "fom = 0.5\n", ("study_split", TT_HOT): "fom = 0.1\nfom_total = 0.05\n"},
+    {("study_conv", TT_HOT): "fom = 0.5\nfom_total = 0.4\n", ("study_split", TT_HOT): "fom = 0.1\n"},
+    {("study_conv", TT_HOT): "fom = 0.5\nfom_total = 0\n", ("study_split", TT_HOT): "fom = 0.1\nfom_total = 0.05\n"},
+])
+def test_a_fom_with_pins_missing_on_either_side_reads_not_measured(tmp_path, logs):
+    split = row(table.table(table.read_values(run(tmp_path, logs)), "run A"), "abwide_smux16_x1", "tt, 110 C")
+    assert split["FOM / conventional"] == "0.200"
+    assert split["FOM with pins / conventional"] == "not measured"
+    assert split["Pins (fJ)"] == "not measured"
+
+
 def test_a_missing_figure_reads_not_measured_and_never_zero(tmp_path):
     spec = run(tmp_path, {("study_conv", TT_HOT): "UNA trail: 0.6 V passes\nuna = 0.696\n"})
     text = table.table(table.read_values(spec), "run A")
@@ -55,6 +115,9 @@ def test_other_lines_and_figures_are_left_out(tmp_path):
     ("una = abc\n", "not a number"),
     ("una = nan\n", "not finite"),
     ("una = 0.7\nuna = 0.7\n", "twice"),
+    ("pins_fj = 1.2fJ\n", "not a number"),
+    ("fom_total = inf\n", "not finite"),
+    ("fom_total = 0.4\nfom_total = 0.4\n", "twice"),
 ])
 def test_garbled_figures_fail(tmp_path, text, message):
     with pytest.raises(table.TableError, match=message):

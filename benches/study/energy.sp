@@ -2,9 +2,11 @@
 
 * The rival's own cells draw from vdd, its shared part (the split cell's
 * abwide_lkref) from vref and the input drivers from vdrive, so that each is
-* integrated apart. Y is sampled at the end of every cycle to prove that the
-* rival did the accesses that it was charged for. The operating point at the
-* end holds the first cycle's inputs, with CK low.
+* integrated apart. Every driver reaches its pin through a zero-volt source,
+* vsense_<pin>, whose current is integrated over each rise of the pin. Y is
+* sampled at the end of every cycle to prove that the rival did the accesses
+* that it was charged for. The operating point at the end holds the first
+* cycle's inputs, with CK low.
 .include @HEADER@
 .include @CELLS@
 .include @RIVAL_FILE@

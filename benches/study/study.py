@@ -29,6 +29,11 @@ SET_AFTER = 100e-12
 LATE_AFTER = 200e-12
 FALL_AFTER = 700e-12
 SAMPLE_AFTER = 900e-12
+# Charge into a pin is integrated from the start of its rise to 875 ps after the edge centre, which
+# is where CK starts to rise after a select or data edge. The split cell's data pins draw current
+# for hundreds of ps while the branch nodes below them settle, so a 500 ps window reads its pins
+# about 2 % low.
+PIN_WINDOW = 875e-12
 
 # noise pulse, counted from the CK rise
 NOISE_AFTER = 100e-12
@@ -93,13 +98,17 @@ def pwl(start, edges, high):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def clock(cycles, high, cycle=CYCLE, precharge=CYCLE / 2):
-    """CK low for the precharge time at the start of every cycle, with its edges centred there and on the end."""
+def clock_edges(cycles, cycle=CYCLE, precharge=CYCLE / 2):
+    """CK edges, low for the precharge time at the start of every cycle, centred there and on the end."""
     edges = []
     for index in range(cycles):
         start = index * cycle
         edges += [(start + precharge, 1), (start + cycle, 0)]
-    return pwl(0, edges, high)
+    return edges
+
+
+def clock(cycles, high, cycle=CYCLE, precharge=CYCLE / 2):
+    return pwl(0, clock_edges(cycles, cycle, precharge), high)
 
 
 def waves(schedule):
@@ -194,8 +203,9 @@ def pins_text():
     return " ".join(pin.lower() for pin in SELECTS + DATA)
 
 
-def driven_sources(pin_waves, high, with_clock):
-    """Ideal sources at the driver inputs and two abwide_inv_x1 in front of every rival pin."""
+def driven_sources(pin_waves, high, with_clock, sense=False):
+    """Ideal sources at the driver inputs and two abwide_inv_x1 in front of every rival pin. With sense,
+    a zero-volt source vsense_<pin> from each driver output to its pin reads the current into the pin."""
     sources, drivers = [], []
     named = {pin.lower(): wave for pin, wave in pin_waves.items()}
     if with_clock is not None:
@@ -204,8 +214,45 @@ def driven_sources(pin_waves, high, with_clock):
         text = wave if isinstance(wave, str) else pwl(*wave, high)
         sources.append(f"v{pin} source_{pin} 0 pwl({text})")
         drivers.append(f"xdrive1_{pin} middle_{pin} source_{pin} drive 0 abwide_inv_x1")
-        drivers.append(f"xdrive2_{pin} {pin} middle_{pin} drive 0 abwide_inv_x1")
+        if sense:
+            drivers.append(f"xdrive2_{pin} out_{pin} middle_{pin} drive 0 abwide_inv_x1")
+            drivers.append(f"vsense_{pin} out_{pin} {pin} 0")
+        else:
+            drivers.append(f"xdrive2_{pin} {pin} middle_{pin} drive 0 abwide_inv_x1")
     return "\n".join(sources), "\n".join(drivers)
+
+
+def rise_windows(pin_waves, first, last):
+    """{rise_<pin>_<n>: (pin, start, end)} of the rising edges centred in [first, last). Each window runs
+    from the start of the edge to PIN_WINDOW after its centre, and must lie in [first, last] and end
+    before the pin's next edge starts."""
+    windows = {}
+    for pin, (start, edges) in pin_waves.items():
+        level, changes, number = start, [], 0
+        for centre, new in sorted(edges):
+            if new != level:
+                changes.append((centre, new))
+                level = new
+        for index, (centre, new) in enumerate(changes):
+            if new != 1 or not first <= centre < last:
+                continue
+            begin, end = centre - EDGE / 2, centre + PIN_WINDOW
+            if begin < first or end > last:
+                raise BenchError(f"the charge window of {pin} at {centre * 1e12:.0f} ps leaves "
+                                 f"{first * 1e12:.0f} to {last * 1e12:.0f} ps")
+            if index + 1 < len(changes) and changes[index + 1][0] - EDGE / 2 < end:
+                raise BenchError(f"{pin} falls at {changes[index + 1][0] * 1e12:.0f} ps, inside the charge "
+                                 f"window of its rise at {centre * 1e12:.0f} ps")
+            number += 1
+            windows[f"rise_{pin}_{number}"] = (pin, begin, end)
+    return windows
+
+
+def energy_waves(accesses, domino):
+    """{pin: (start level, edges)} of the energy run, CK included, with lower-case pin names."""
+    named = {pin.lower(): wave for pin, wave in waves(energy_schedule(accesses)).items()}
+    named["ck"] = (0, clock_edges(len(accesses) + 1) if domino else [])
+    return named
 
 
 def fill(template, values):
@@ -399,34 +446,45 @@ def delay_figures(rival, header, netlist, vdd, folder, kinds=None):
 
 
 def energy_figures(rival, header, netlist, vdd, folder, accesses=None):
-    """Energy per access from VDD (with the shared part's share) and from the drivers, and leakage."""
+    """Energy per access from VDD (with the shared part's share), into the pins on their rises and
+    from the drivers, and leakage."""
     accesses = accesses or access_sequence()
-    pin_waves = waves(energy_schedule(accesses))
-    ck = clock(len(accesses) + 1, vdd) if rival.domino else pwl(0, [], vdd)
-    sources, drivers = driven_sources(pin_waves, vdd, ck)
+    named = energy_waves(accesses, rival.domino)
+    sources, drivers = driven_sources(named, vdd, None, sense=True)
+    first, last = CYCLE, (len(accesses) + 1) * CYCLE
     measures, expected = [], {}
+
+    # charge into every pin over each of its rises
+    charges = rise_windows(named, first, last)
+    for name, (pin, begin, end) in charges.items():
+        measures += [f"meas tran {name} integ i(vsense_{pin}) from={begin:.6g} to={end:.6g}",
+                     f'echo "figure {name} = $&{name}"']
+
+    # Y samples
     for index, (branch, data) in enumerate(accesses):
         name = f"y_{index}"
         at = (index + 1) * CYCLE + CYCLE / 2 + SAMPLE_AFTER
         measures += [f"meas tran {name} find v(y) at={at:.6g}", f'echo "figure {name} = $&{name}"']
         expected[name] = data[branch]
-    first, last = CYCLE, (len(accesses) + 1) * CYCLE
+
     values = common(rival, header, netlist, vdd)
     values.update({"SOURCES": sources, "DRIVERS": drivers, "MEASURES": "\n".join(measures),
                    "STOP": f"{last:.6g}", "FROM": f"{first:.6g}", "TO": f"{last:.6g}"})
-    names = ["charge_vdd", "charge_vref", "charge_drive", "leak_vdd", "leak_vref", *expected]
+    names = ["charge_vdd", "charge_vref", "charge_drive", "leak_vdd", "leak_vref", *expected, *charges]
     text, _ = run_ngspice(folder, "energy", fill("energy.sp", values))
     found = read_values(text, names)
     wrong = [name for name, level in expected.items() if abs(found[name] - level * vdd) > LEVEL * vdd]
     if wrong:
         raise NotMeasured(f"{rival.name} read the wrong value in access {wrong[0][2:]}: "
                          f"Y = {found[wrong[0]]:.3g} V, expected {expected[wrong[0]] * vdd:g} V")
-    # a supply that delivers current reads a negative current in ngspice
+    # A supply that delivers current reads a negative current in ngspice. A sense source reads the
+    # current from its + node (the driver) to its - node (the pin), so charge into a pin is positive.
     count = len(accesses)
     energy = -vdd * (found["charge_vdd"] + SHARE * found["charge_vref"]) / count
+    pins = vdd * sum(found[name] for name in charges) / count
     drive = -vdd * found["charge_drive"] / count
     leakage = -vdd * (found["leak_vdd"] + SHARE * found["leak_vref"])
-    return {"energy": energy, "drive": drive, "leakage": leakage}
+    return {"energy": energy, "pins": pins, "drive": drive, "leakage": leakage}
 
 
 def energy_over_leak(energy, leakage):
@@ -478,6 +536,8 @@ def measure(rival, header, netlist, vdd, folder, delays_only=False):
             "drive_fj": energy["drive"] * 1e15,
             "leak_nw": energy["leakage"] * 1e9,
             "energy_over_leak": energy_over_leak(energy["energy"], energy["leakage"]),
+            "pins_fj": energy["pins"] * 1e15,
+            "total_fj": (energy["energy"] + energy["pins"]) * 1e15,
         })
     except NotMeasured as error:
         notes.append(f"energy not measured: {error}")
@@ -486,6 +546,7 @@ def measure(rival, header, netlist, vdd, folder, delays_only=False):
         notes.append("FOM not measured, because a figure that it needs is missing")
     else:
         figures["fom"] = fom(una_value, energy["energy"], tp)
+        figures["fom_total"] = fom(una_value, energy["energy"] + energy["pins"], tp)
     return figures, notes
 
 

@@ -18,9 +18,13 @@ COLUMNS = [
     ("tp_data_ps", "D to Y (ps)", "{:.0f}"),
     ("tp_select_ps", "S to Y (ps)", "{:.0f}"),
     ("energy_fj", "Energy (fJ)", "{:.1f}"),
+    ("pins_fj", "Pins (fJ)", "{:.1f}"),
     ("power_uw", "P (uW)", "{:.1f}"),
     ("fom", "FOM", "{:.3f}"),
 ]
+# (figure, column heading) of the FOMs over the conventional 16:1's at the same condition
+RATIOS = [("fom", "FOM / conventional"), ("fom_total", "FOM with pins / conventional")]
+FIGURES = {name for name, _, _ in COLUMNS} | {name for name, _ in RATIOS}
 MISSING = "not measured"
 FOLDER = re.compile(r"^(typ_1p20V_25C|slow_1p08V_125C)_temp_(-?[0-9.]+)_vdd_([0-9.]+)$")
 LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -58,7 +62,7 @@ def read_values(spec):
                 raise TableError(f"{log} is missing")
             for line in log.read_text().splitlines():
                 match = LINE.match(line)
-                if not match or match.group(1) not in {name for name, _, _ in COLUMNS}:
+                if not match or match.group(1) not in FIGURES:
                     continue
                 key = (bench, match.group(1), model, temp)
                 try:
@@ -73,10 +77,10 @@ def read_values(spec):
     return values
 
 
-def normalised(values, rival, model, temp):
-    """FOM of a rival over that of the conventional 16:1 at the same condition, or None."""
-    own = values.get((rival, "fom", model, temp))
-    reference = values.get(("study_conv", "fom", model, temp))
+def normalised(values, rival, model, temp, figure="fom"):
+    """A FOM of a rival over the same FOM of the conventional 16:1 at the same condition, or None."""
+    own = values.get((rival, figure, model, temp))
+    reference = values.get(("study_conv", figure, model, temp))
     if own is None or not reference:
         return None
     return own / reference
@@ -92,7 +96,7 @@ def table(values, run):
         "   * - Rival",
         "     - Condition",
         *[f"     - {heading}" for _, heading, _ in COLUMNS],
-        "     - FOM / conventional",
+        *[f"     - {heading}" for _, heading in RATIOS],
     ]
     for rival, label in RIVALS:
         for model, temp in CONDITIONS:
@@ -104,8 +108,9 @@ def table(values, run):
                 else:
                     text = form.format(value)
                 lines.append(f"     - {text}")
-            ratio = normalised(values, rival, model, temp)
-            lines.append(f"     - {MISSING if ratio is None else f'{ratio:.3f}'}")
+            for figure, _ in RATIOS:
+                ratio = normalised(values, rival, model, temp, figure)
+                lines.append(f"     - {MISSING if ratio is None else f'{ratio:.3f}'}")
     return "\n".join(lines) + "\n"
 
 
