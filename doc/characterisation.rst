@@ -43,9 +43,9 @@ The largest slew sets ``max_transition`` and the largest load
 ``max_capacitance``. A transient lasts at most 3 ns, or 6 ns where the domino
 cell evaluates before its clock falls. Both domino cells are slow at the
 slow corner. The split cell's CK to Y is near 1 ns, and Y falls slowly in
-precharge because DYN is large. The conventional cell's keeper is sized up to
-the evaluation rule, so its CK to Y grows from 0.8 ns at light loads to
-1.7 ns at the largest, while a slowly rising Y leaves the keeper on. Their
+precharge because DYN is large. At the slow corner the conventional cell's CK to
+Y grows from 0.34 ns at the smallest slew and load to 1.14 ns at the
+largest, because a slowly rising Y leaves the keeper on. Their
 transients settle for 1.1 ns (split) and 1.35 ns (conventional) before the
 load term, where the other cells settle for 0.3 ns. The longest is the
 conventional cell's CK fall arc at the largest slew and load, just under

@@ -195,11 +195,13 @@ passes.
        range that each reaches while it still evaluates everywhere. A cell
        that cannot reach it is listed with its shortfall.
      - Covered by the rows ``conv16_una_band`` and ``smux16_una_band`` and
-       the study document, section "Equal robustness". The extracted sweep
-       (``benches/sizing/band.py``) puts the band at 0.776 to 0.816 V, from
-       the split cell's lowest UNA. abwide_smux16_x1 is in it. The
-       conventional cell reaches 0.696 V with its strongest working keeper,
-       80 mV short, which is a pending row.
+       the study document, section "Equal robustness". Under the rule of
+       F16, F18 and F19 only the conventional cell has working sizes, so the
+       extracted sweep (``benches/sizing/band.py``) puts the band at the top
+       40 mV of its range, 0.5905 to 0.6305 V, and the cell is in it. The
+       fault ``keeper_halved`` must fail ``conv16_una_band``.
+       abwide_smux16_x1 works at no size, and its band row is pending with
+       its UNA of 0.780 V.
    * - F12. A late-falling input judged two opposite ways
      - A sized dmux8 takes 458 to 774 ps from CK to Y, so D0 falling 200 ps
        after CK rises kills the evaluation, while F1's run expected Y to stay
@@ -252,6 +254,84 @@ passes.
        and raises S3 200 ps into the next evaluation with D3 low. Y must stay below
        0.1 VDD, and the A1 peak is reported with a stated limit of 0.3 V. The case
        passes, so the circuit was not changed for it.
+   * - F16. The domino cells stop evaluating at corners inside their range
+     - abwide_dmux8_x1 with its 0.50/0.13 um keeper, extracted, one branch
+       on: at sf, 1.08 V, -40 C and 125 C DYN settles at 0.74 V and Y never
+       rises, and at ss, 1.08 V, -40 C CK to Y takes 1.30 ns.
+       abwide_smux16_x1 never evaluates at ss, 1.08 V, -40 C and takes
+       2.3 ns at sf, 1.08 V, -40 C. The sizing conditions had left out the
+       corners that bound a ratioed keeper, the lowest drive and the highest
+       leakage.
+     - High
+     - One operating range for every cell, the kit's five model corners,
+       1.08 to 1.32 V and -40 to 125 C. The working rule also holds at sf,
+       1.08 V, -40 C and 125 C and at ss, 1.08 V, -40 C, Y stays below 10 %
+       of VDD with the clock stopped high for 1 us at ff and fs, 1.32 V,
+       125 C, and DYN is back within 10 % of VDD before CK rises again at fs,
+       1.08 V, -40 C.
+     - Covered for abwide_dmux8_x1, open for abwide_smux16_x1. The range rows
+       live in ``signoff/abwide_range.toml``, because the Liberty
+       configuration judges every cell at each of its corners. abwide_dmux8_x1
+       now has a 0.32/0.13 um keeper and meets every range row (the
+       conventional cell's document, section "Sizing"). abwide_smux16_x1
+       meets the hold, precharge and sf, 125 C rows and misses at sf and ss,
+       1.08 V, -40 C, where Y does not rise within 2 ns (pending rows
+       ``abwide_range:spec:smux16_eval_sf_cold`` and ``..._ss_cold``).
+   * - F17. The study leaves the input pins' energy out
+     - The split cell has 1.6 um gates on all 32 inputs against 0.6 um in
+       the conventional cell, about 35 fJ against 13 fJ an access into the
+       pins, and none of it is in the FOM.
+     - Medium
+     - The energy per access has two parts, the cell's own and its pins'
+       (VDD times the charge into the input pins on their rising edges), and
+       the study reports the FOM on both.
+     - Covered. The study bench reads the charge into every pin through a
+       zero-volt source and prints ``pins_fj``, ``total_fj`` and
+       ``fom_total``. A unit test puts 10 fF on one pin of a stand-in rival
+       and matches C V\ :sup:`2` per rising edge within 2 %, with no rise
+       giving no energy. The study table shows both FOMs.
+   * - F18. A keeper on the working edge fails under mismatch
+     - The widest dmux8 keeper that met 800 ps at sf, 1.08 V, -40 C
+       nominally (about 0.39 um) failed in 19 % of 150 mismatch samples.
+     - High
+     - The working rule at sf and ss, 1.08 V, -40 C holds in every one of 30
+       mismatch samples with fixed seeds, and the keeper is sized to that.
+     - Covered for abwide_dmux8_x1 by the rows
+       ``dmux8_eval_mismatch_sf_cold`` and ``dmux8_eval_mismatch_ss_cold``.
+       In the sweep the 0.34 um keeper failed one sample of 30 by under a
+       picosecond and the 0.32 um keeper's worst sample took 642 ps. The
+       split cell's mismatch rows run on branches 0, 7, 8 and 15 and miss
+       with its nominal rows.
+   * - F19. The band is set by a size that does not work
+     - The split cell misses the working rule at four conditions, yet the
+       fallback of F11 anchored the band at its UNA of 0.780 V and listed the
+       conventional cell, which works, with a shortfall.
+     - High
+     - Only sizes that meet the working rule everywhere set the band or enter
+       it. A topology with no working size is listed as not working, at its
+       best size and marked outside the rule.
+     - Covered by the study document, section "Equal robustness". The
+       conventional cell alone has working sizes, so the band is the top
+       40 mV of its range. abwide_smux16_x1 is listed as not working, with
+       its delay at each condition it misses, and its band row is pending.
+   * - F20. Two numbers cannot state the split cell's working range
+     - At ss, 1.08 V the split cell fails at both ends of the temperature
+       range, and at -40 C it already fails at 1.2 V.
+     - Medium
+     - A pass or fail grid with the delays, 1.08, 1.2 and 1.32 V by -40, 25
+       and 125 C, in ss and in sf, for each domino cell.
+     - Covered by the grids in the conventional cell's document and in the
+       split cell's document, from one run of ``benches/sizing/band.py
+       --grid``.
+   * - F21. The hold row uses the least leaky input state
+     - With every input low each branch is two stacked off devices. With
+       every select low and every data bit high one off device remains, and
+       eight split branches leak four times as much at ff, 1.32 V, 125 C.
+     - Medium
+     - The hold rows run with every select low and every data bit high, and
+       again with one select high and its data low.
+     - Covered by the rows ``dmux8_hold`` and ``smux16_hold`` at ff and fs,
+       1.32 V, 125 C, whose decks run both states and report the worse.
 
 The review found the rest of the plan sound. This covers the area of
 abwide_smux16_x1 (about 18 x 5.04 um, against 118 um\ :sup:`2` of kit AND-OR

@@ -362,6 +362,73 @@ abwide_smux16_x1 is 34.08 um wide (71 sites, 171.8 um2) and abwide_lkref
 29.76 um (62 sites, 150.0 um2). Both stay under the 36 um tap pitch, so
 neither needs its own ties.
 
+Operating range
+---------------
+
+The library's operating range is the kit's five model corners, 1.08 to
+1.32 V and -40 to 125 C. abwide_smux16_x1 does not work over all of it. The
+grid gives CK to Y of the extracted cell with one branch on, the worst of its
+16 branches, with VBK from one abwide_lkref and 5 fF and one abwide_inv_x1
+on Y. It comes from one run of ``benches/sizing/band.py --grid`` (the range
+bench ``smux16_eval``, which holds CK high for 2 ns) on the commit that set
+the conventional cell's keeper to 0.32 um. "none" means that Y did not cross
+VDD/2 within those 2 ns, and a cut marked "miss" is over 800 ps.
+
+.. list-table:: CK to Y over the range
+   :header-rows: 1
+
+   * - Process, temperature
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - ss, -40 C
+     - none, miss
+     - 1419 ps, miss
+     - 661 ps
+   * - ss, 25 C
+     - none, miss
+     - 886 ps, miss
+     - 510 ps
+   * - ss, 125 C
+     - 910 ps, miss
+     - 564 ps
+     - 396 ps
+   * - sf, -40 C
+     - none, miss
+     - 880 ps, miss
+     - 478 ps
+   * - sf, 25 C
+     - 1165 ps, miss
+     - 604 ps
+     - 382 ps
+   * - sf, 125 C
+     - 624 ps
+     - 419 ps
+     - 309 ps
+
+In plain words, with slow NMOS the cell works at 1.32 V at every
+temperature, at 1.2 V only at 125 C in ss and at 25 C and 125 C in sf, and
+at 1.08 V only at sf, 125 C. The grid does not cover tt, ff and fs. At tt,
+1.2 V the study bench measures 372 to 651 ps over -40 C to 110 C, and at fs,
+1.08 V, -40 C the precharge row sees DYN discharge within its 1 ns
+evaluation. Below about 1.2 V the selected branch lifts A1 so little that M1
+barely conducts, and the cold makes it worse, because the branches'
+threshold rises.
+
+``signoff run signoff/abwide_range.toml`` holds the cell to the range rows.
+It meets the hold rows at ff and fs, 1.32 V, 125 C (Y below 0.4 % of VDD in
+both leaky input states), the precharge row at fs, 1.08 V, -40 C and the
+evaluation row at sf, 1.08 V, 125 C (624 ps). It misses the evaluation rows
+at sf and ss, 1.08 V, -40 C and their mismatch rows, which stand in the
+pending list. The mismatch rows run four branches a sample (0, 7, 8 and 15,
+the ends of each half) to keep their 60 samples inside the CI budget.
+
+The sweep ``benches/sizing/band.py`` tried three sizes (1.6 um branches with
+a 4.0 um M1, 1.68 um with 6.0 um and its replica at 1.68 um, 1.6 um with
+6.0 um). All three miss the same conditions, ss, 1.2 V, -40 C (1380 to
+1415 ps), slow_1p08V_125C (867 to 884 ps) and both cold range corners at
+1.08 V, and meet the rest. The cell keeps the smallest of them.
+
 Bench rows
 ----------
 

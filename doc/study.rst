@@ -102,43 +102,60 @@ Equal robustness
 ----------------
 
 Every domino cell is held to one UNA band, 40 mV wide at tt, 1.2 V, 110 C.
-A sweep of sizes first found the UNA that each topology can reach while Y
-still crosses VDD/2 within 800 ps of CK rising at every study condition and
-at both sign-off corners (finding F13). The sweep
-(``benches/sizing/band.py``) draws and extracts each size in a scratch copy
-of the project and runs the study bench on it. The tables give UNA at tt,
-1.2 V, 110 C and the worst CK to Y over the 16 branches at the condition
-that limits each cell, from one run of the sweep with the study bench of
-commit 81115df. For the sizes that the cells keep, they agree with the
-table under "Results".
+A sweep of sizes first finds the UNA that each topology reaches while it
+still meets the working rule: Y crosses VDD/2 within 800 ps of CK rising,
+with one branch on, at the four study conditions, at both sign-off corners
+and at the range corners sf, 1.08 V, -40 C and 125 C and ss, 1.08 V, -40 C,
+and at sf and ss, 1.08 V, -40 C in every one of 30 mismatch samples
+(findings F13, F16 and F18). Only a size that meets the rule everywhere sets
+the band or enters it (finding F19). The sweep (``benches/sizing/band.py``)
+draws and extracts each size in a scratch copy of the project, runs the
+study bench on it for UNA and the study conditions, and runs the range
+benches of ``signoff/abwide_range.toml`` for the rest. The figures below come
+from sweep runs on the sources of commit 6e013a0, before the conventional
+cell was re-sized. The range columns of the split cell are read from the
+range benches' own tables in those runs, because the sweep's reader then
+took a run with no rise for a delay of zero, which the committed reader
+refuses.
 
-.. list-table:: abwide_dmux8_x1 keeper, as the conventional 16:1
+.. list-table:: abwide_dmux8_x1 sizes, as the conventional 16:1 (UNA) and alone (range corners)
    :header-rows: 1
 
-   * - MK w/l (um)
+   * - MK w/l (um), MF (um)
      - UNA (V)
-     - Worst CK to Y (ps)
-     - Where
-   * - 0.30/0.48
-     - 0.537
+     - CK to Y, sf, 1.08 V, -40 C (ps)
+     - Worst of 30 samples there (ps)
+     - Works
+   * - 0.30/0.13, 1.2
+     - 0.626
      - 407
-     - ss, 1.08 V, 125 C
-   * - 0.45/0.13
-     - 0.677
-     - 633
-     - ss, 1.08 V, 125 C
-   * - 0.49/0.13
-     - 0.691
-     - 735
-     - ss, 1.08 V, 125 C
-   * - 0.50/0.13
-     - 0.696
-     - 771
-     - ss, 1.08 V, 125 C
-   * - 0.51/0.13
-     - 0.701
-     - 815
-     - ss, 1.08 V, 125 C
+     - 549
+     - yes
+   * - 0.32/0.13, 1.2
+     - 0.630
+     - 443
+     - 642
+     - yes
+   * - 0.34/0.13, 1.2
+     - 0.640
+     - 490
+     - 801
+     - no
+   * - 0.36/0.13, 1.2
+     - 0.645
+     - 554
+     - 1186
+     - no
+   * - 0.36/0.13, 1.8
+     - 0.626
+     - 456
+     - 728
+     - yes
+   * - 0.38/0.13, 1.8
+     - 0.635
+     - 511
+     - 997
+     - no
 
 .. list-table:: abwide_smux16_x1 sizes (branch and M1 width in um)
    :header-rows: 1
@@ -146,42 +163,45 @@ table under "Results".
    * - Branch, M1
      - Sites
      - UNA (V)
-     - CK to Y at ss, 1.08 V, 125 C (ps)
-     - CK to Y at ss, 1.2 V, -40 C (ps)
+     - slow_1p08V_125C (ps)
+     - ss, 1.2 V, -40 C (ps)
+     - sf and ss, 1.08 V, -40 C
    * - 1.6, 4.0
      - 71
      - 0.780
      - 873
      - 1396
+     - no rise within 2 ns
    * - 1.68, 6.0
      - 75
      - 0.776
      - 867
      - 1380
+     - no rise within 2 ns
    * - 1.6, 6.0
      - 75
      - 0.780
      - 884
      - 1415
+     - no rise within 2 ns
 
-The split cell's lowest UNA is 0.776 V, and no size meets the 800 ps rule at
-ss, 1.2 V, -40 C or at ss, 1.08 V, 125 C. Its branches pull A1 up as source
-followers, so A1 reaches only about VDD less a threshold, and in the cold
-M1 barely conducts. The 1.68 um size has its lkref replica at 1.68 um too.
-The conventional cell's strongest working keeper gives 0.696 V. Above
-0.50 um it misses 800 ps at ss, 1.08 V, 125 C. A keeper of 0.48 um length
-wider than 0.9 um does not fit the PMOS row as one finger, so the sweep
-goes up in width at 0.13 um.
+abwide_smux16_x1 has no working size, so it does not work as a library
+cell over the range and does not set the band. Its branches pull A1 up as
+source followers, so A1 reaches only about VDD less a threshold, and with
+slow NMOS in the cold M1 barely conducts. It keeps its smallest size (1.6 um
+branches, 4.0 um M1), and the study reports it there, marked as outside the
+rule. Its UNA of 0.780 V lies 150 mV above the band.
 
-The ranges do not overlap, so the band starts at the split cell's lowest
-UNA: 0.776 V to 0.816 V at tt, 1.2 V, 110 C. abwide_smux16_x1 keeps its
-sizes (1.6 um branches, 4.0 um M1), whose UNA of 0.780 V is in the band one
-bisection step above its edge. The wider M1 would buy that step for four
-more sites and an lkref replica at the widest that it can draw.
-abwide_dmux8_x1 gets the 0.50/0.13 um keeper, its highest working UNA, and
-misses the band by 80 mV. The spec rows ``conv16_una_band`` and
-``smux16_una_band`` hold both cells to the band, and the first stands in
-the pending list with its shortfall.
+The conventional cell alone has working sizes, so the band is the top 40 mV
+of its working range. The strongest working keeper, 0.32/0.13 um, has the
+highest working UNA, 0.6305 V in the study run below, and the band is
+0.5905 V to 0.6305 V at tt, 1.2 V, 110 C. abwide_dmux8_x1 takes that keeper.
+The earlier 0.50/0.13 um keeper reached 0.696 V but never evaluated at sf,
+1.08 V. UNA moves little with MK at this size, because the noise opens all
+eight branches at once: halving MK to 0.16 um lowers UNA only to 0.584 V,
+which the fault ``keeper_halved`` holds below the band. A wider foot speeds
+evaluation and lets noise through in about equal measure. The conventional
+cell's document gives the whole sweep.
 
 Results
 -------
@@ -189,35 +209,46 @@ Results
 .. include:: study_table.rst
 
 The table comes from the study benches of one ``signoff run`` and names it
-in its first line. The FOM is in V / (uW ns^2). At tt, 110 C, where the band
-is set, abwide_smux16_x1 has 0.813 of the conventional 16:1's FOM. Its UNA
-is 12 % higher and its tp 12 % shorter, but it draws 1.8 times the energy
-per access, because its clock inverter, its headers and the wide A nodes
-switch in every cycle. At -40 C and at ss its delay grows faster than the
-conventional cell's, and at ss, -40 C it takes 1396 ps from CK to Y against
-571 ps. There it does not evaluate within the 1 ns window of the 2 ns cycle,
-so it reads the wrong values in the energy run, and its energy and FOM are
-not measured. The sg13g2_mux4_1 tree draws 3.5 to 3.9 times the
-conventional cell's energy, because every select change moves its encoder
-and a row of mux4 cells, and its FOM is 0.28 to 0.38 of the conventional
-cell's.
+in its first line. The FOM is in V / (uW ns^2). abwide_smux16_x1 does not
+work over the range, so its rows stand outside the rule and are not at equal
+robustness: its UNA is 0.780 V at tt, 110 C against the band's 0.5905 to
+0.6305 V. At tt, 110 C it has 0.368 of the conventional 16:1's FOM on its own
+energy and 0.386 with the pins'. Its UNA is 24 % higher, but its tp is 25 %
+longer and it draws 2.1 times the energy per access, because its clock
+inverter, its headers and the wide A nodes switch in every cycle. At ss,
+-40 C it takes 1396 ps from CK to Y, beyond the 1 ns evaluation window of
+the 2 ns cycle, so it reads wrong values in the energy run and has no
+energy or FOM there.
 
-The input drivers draw 77 to 83 fJ an access for every rival (``drive_fj``),
-which is not in the FOM. At tt, 110 C the leakage is 7.9 nW (conventional),
-16.9 nW (split) and 60.6 nW (tree) (``leak_nw``). The tree's energy per
-access is at least 1,400 times its leakage energy over a cycle (row
+The pins' energy is 12.7 fJ an access for the conventional 16:1, 22.1 fJ for
+the split cell, whose 1.6 um branch gates sit on all 32 inputs, and 24.2 fJ
+for the tree at tt, 110 C (finding F17). Counting it moves the split cell's
+and the tree's FOM slightly toward the conventional cell's, because their
+own energy is larger. The sg13g2_mux4_1 tree draws 4.5 to 4.8 times the
+conventional cell's own energy, because every select change moves its
+encoder and a row of mux4 cells, and its FOM is 0.12 to 0.14 of the
+conventional cell's on its own energy.
+
+The pins' energy is measured as VDD times the charge that flows into every
+S, D and CK pin while it rises, summed over the 16 accesses and divided by
+16. A zero-volt source between each driver and its pin reads that current,
+which is integrated from the start of each rising edge to 875 ps after its
+centre, where CK next starts to rise. The input drivers' own energy stays
+out of both FOMs, although ``drive_fj`` (77 to 83 fJ an access for every
+rival) still contains the pins' charge. The tree's energy per access is at
+least 1,400 times its leakage energy over a cycle (row
 ``tree16_energy_over_leak``).
 
 Misses
 ------
 
-- The conventional 16:1 misses the robustness band by 80 mV (0.696 V
-  against 0.776 V) at its strongest working keeper (pending row
-  ``abwide:spec:conv16_una_band``).
-- abwide_smux16_x1 misses the 800 ps evaluation rule at ss, 1.2 V, -40 C
-  (1396 ps) and at ss, 1.08 V, 125 C (873 ps) at every size that the
-  template holds (pending rows ``abwide:spec:smux16_tp_ss_cold`` and
-  ``abwide:spec:smux16_tp_signoff``). Its energy, power and FOM at ss,
-  -40 C are not measured, for the same reason.
+- abwide_smux16_x1 has no working size. It misses the 800 ps evaluation
+  rule at ss, 1.2 V, -40 C (1396 ps) and at slow_1p08V_125C (873 ps) in the
+  study bench, and does not evaluate within 2 ns at sf and ss, 1.08 V,
+  -40 C (pending rows ``abwide:spec:smux16_tp_ss_cold``,
+  ``abwide:spec:smux16_tp_signoff`` and the ``abwide_range`` evaluation
+  rows). Its UNA of 0.780 V lies 150 mV above the band, and its band row
+  stands in the pending list. Its energy, power and FOM at ss, -40 C are not
+  measured.
 - The tri-state and AND-OR rivals are not in the study yet, because
   abwide_buskeep and abwide_aomux4_x1 are not drawn.

@@ -13,7 +13,7 @@ template, from rule values that are read out of the kit's KLayout DRC deck.
 Two commands, run from the project's root:
 
     make          # builds every view that exists so far: GDS, LEF, extracted netlists, Liberty, Verilog
-    make test     # unit tests, then signoff run signoff/abwide.toml
+    make test     # unit tests, then signoff run on signoff/abwide_range.toml and signoff/abwide.toml
 
 `make` creates a Python venv in `build/venv` with gdstk and pytest, draws the
 cells, has `signoff extract` write their netlists and characterises them in
@@ -29,7 +29,10 @@ message when a tool is missing.
 abutment, LEF and originality checks, and the logic, Liberty and arc
 re-simulation, on what `make` has just built. We configure it in
 `signoff/abwide.toml`, and the specification's corners are in
-`signoff/abwide.limits.toml`. Its last line is the verdict, and only a last
+`signoff/abwide.limits.toml`. The domino cells are also held to the range
+corners of the specification (sf, ss, ff and fs from 1.08 to 1.32 V and -40 to
+125 C, with mismatch samples) by `signoff/abwide_range.toml`, because those
+corners have no Liberty. Each run's last line is its verdict, and only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints. That list also holds
 every cell, study figure and fault that is not built yet.
@@ -48,7 +51,8 @@ every cell, study figure and fault that is not built yet.
 | `cells/NAME.cdl` | hand-written schematics that LVS compares against |
 | `verilog/NAME.v` | Verilog models, whose specify blocks are generated |
 | `lef/`, `lib/` | committed LEF and Liberty, compared with the rebuilt ones by `signoff` (`make views` refreshes them and the specify blocks) |
-| `benches/sizing/` | schematic sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1, `smux16.py` for abwide_smux16_x1 and abwide_lkref, `band.py` for the robustness band of both) |
+| `benches/sizing/` | sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1 and `smux16.py` for abwide_smux16_x1 and abwide_lkref on schematics, `band.py` for the size sweep of both on extracted cells over the study and range conditions, and the range grid) |
+| `benches/range/` | the range benches of both domino cells (evaluation, hold with the clock stopped, precharge), run by `signoff` through `signoff/abwide_range.toml` |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
 | `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate, run by it as benches |
 | `benches/study/` | the study bench (UNA, delay, energy and FOM of the 16:1 rivals), run by `signoff` on extracted netlists, and `table.py`, which writes the study table from a run's spec values |
@@ -59,7 +63,8 @@ every cell, study figure and fault that is not built yet.
 
 - `doc/template.rst`: the cell template and the rules that set it.
 - `doc/characterisation.rst`: how the Liberty files are made and what their checks mean.
-- `doc/smux16.rst`: the split domino mux and its bias cell, with their sizes and sizing runs.
+- `doc/dmux8.rst`: the conventional domino mux, its keeper sizing and its operating range.
+- `doc/smux16.rst`: the split domino mux and its bias cell, with their sizes, sizing runs and operating range.
 - `doc/study.rst`: the 16:1 rivals compared at equal robustness, with the kit's mux4 tree beside them.
 - `doc/design_review.rst`: the findings of the plan's review and what covers them.
 - `doc/budget.rst`: the measured CI stage times.
