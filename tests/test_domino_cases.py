@@ -1,14 +1,11 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from decks import VDD, failed, figures, run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-VDD = 1.2
-ERROR = re.compile(r"(?im)^\s*error\b|failed!|timestep too small")
 
 INPUTS = {
     "smux16": "VBK " + " ".join(f"S{i}" for i in range(16)) + " " + " ".join(f"D{i}" for i in range(16)),
@@ -37,24 +34,7 @@ def stand_ins(cell, waves):
 
 
 def run_case(cell, name, waves, folder):
-    lines = (CASES / cell / f"{name}.sp").read_text().splitlines()
-    (folder / "case.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", stand_ins(cell, waves), *lines[1:]]) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    return done.stdout + done.stderr, done.returncode
-
-
-def figures(text, code):
-    assert code == 0, text
-    assert not ERROR.search(text), text
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-
-
-def failed(text, code):
-    return code != 0 or bool(ERROR.search(text))
+    return run_deck(CASES / cell / f"{name}.sp", stand_ins(cell, waves), folder)
 
 
 def bump(start, stop, peak, base=0.0):

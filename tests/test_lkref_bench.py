@@ -1,11 +1,11 @@
 import importlib.util
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import VDD, failed, figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "lkref"
@@ -334,29 +334,8 @@ def test_lkref_decks_lower_gmin(deck):
 
 # decks, run with behavioural stand-ins for the cells
 
-VDD = 1.2
-ERROR = re.compile(r"(?im)^\s*error\b|failed!|timestep too small")
-
-
-def run_deck(deck, cells, folder):
-    lines = (BENCHES / deck).read_text().splitlines()
-    (folder / "case.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", cells, *lines[1:]]) + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    return done.stdout + done.stderr, done.returncode
-
-
-def figures_of(text, code):
-    assert code == 0, text
-    assert not ERROR.search(text), text
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-
-
-def failed(text, code):
-    return code != 0 or bool(ERROR.search(text))
+def run_bench_deck(deck, cells, folder):
+    return run_deck(BENCHES / deck, cells, folder)
 
 
 def settle_reference(final, excess, tau):
@@ -371,17 +350,17 @@ bvbk VBK VSS v = {final}*v(VDD)/{VDD} + {excess}*exp(-time/{tau})*(time > 0 ? 1 
 @pytest.mark.parametrize("excess", [0.5, -0.018])
 def test_settle_time_from_above_and_below(tmp_path, excess):
     final, tau = 0.02, 1e-3
-    found = figures_of(*run_deck("settle.sp", settle_reference(final, excess, tau), tmp_path))
+    found = figures(*run_bench_deck("settle.sp", settle_reference(final, excess, tau), tmp_path))
     expected = tau * math.log(abs(excess) / (0.1 * final)) * 1e6
     assert found["settle_us"] == pytest.approx(expected, rel=0.01)
 
 
 def test_settle_fails_when_vbk_never_settles(tmp_path):
-    assert failed(*run_deck("settle.sp", settle_reference(0.02, 0.5, 10.0), tmp_path))
+    assert failed(*run_bench_deck("settle.sp", settle_reference(0.02, 0.5, 10.0), tmp_path))
 
 
 def test_settle_within_the_supply_ramp(tmp_path):
-    found = figures_of(*run_deck("settle.sp", settle_reference(0.02, 0.0, 1e-3), tmp_path))
+    found = figures(*run_bench_deck("settle.sp", settle_reference(0.02, 0.0, 1e-3), tmp_path))
     assert found["settle_us"] == pytest.approx(0.009, rel=0.01)
 
 
@@ -408,13 +387,13 @@ BEFORE = 0.02
 def test_kick_takes_the_larger_side(tmp_path, rise, drop, expected):
     points = [(0, BEFORE), (1.2e-9, BEFORE), (1.3e-9, BEFORE + rise), (2.1e-9, BEFORE + rise),
               (2.2e-9, BEFORE - drop), (3e-9, BEFORE - drop)]
-    found = figures_of(*run_deck("kick.sp", kick_cells(points), tmp_path))
+    found = figures(*run_bench_deck("kick.sp", kick_cells(points), tmp_path))
     assert found["kick_mv"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_kick_counts_the_end_of_the_window(tmp_path):
     points = [(0, BEFORE), (1.2e-9, BEFORE), (2.975e-9, BEFORE + 0.019), (3e-9, BEFORE + 0.019)]
-    found = figures_of(*run_deck("kick.sp", kick_cells(points), tmp_path))
+    found = figures(*run_bench_deck("kick.sp", kick_cells(points), tmp_path))
     assert found["kick_mv"] == pytest.approx(19.0, rel=1e-3)
 
 
@@ -422,15 +401,15 @@ FLAT = [(0, BEFORE), (3e-9, BEFORE)]
 
 
 def test_kick_fails_when_one_cell_does_not_evaluate(tmp_path):
-    assert failed(*run_deck("kick.sp", kick_cells(FLAT, broken=11), tmp_path))
+    assert failed(*run_bench_deck("kick.sp", kick_cells(FLAT, broken=11), tmp_path))
 
 
 def test_kick_needs_y_above_half_the_supply(tmp_path):
-    assert failed(*run_deck("kick.sp", kick_cells(FLAT, level=0.59), tmp_path))
-    assert figures_of(*run_deck("kick.sp", kick_cells(FLAT, level=0.61), tmp_path))["kick_mv"] == pytest.approx(0, abs=1e-6)
+    assert failed(*run_bench_deck("kick.sp", kick_cells(FLAT, level=0.59), tmp_path))
+    assert figures(*run_bench_deck("kick.sp", kick_cells(FLAT, level=0.61), tmp_path))["kick_mv"] == pytest.approx(0, abs=1e-6)
 
 
 def test_vbk_is_the_dc_level(tmp_path):
     cells = ".subckt abwide_lkref VBK VDD VSS\nrtop VDD VBK 9k\nrbottom VBK VSS 1k\n.ends\n"
-    found = figures_of(*run_deck("vbk.sp", cells, tmp_path))
+    found = figures(*run_bench_deck("vbk.sp", cells, tmp_path))
     assert found["vbk"] == pytest.approx(0.12)

@@ -1,14 +1,11 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from decks import VDD, failed, figures, run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "range"
-VDD = 1.2
-ERROR = re.compile(r"(?im)^\s*error\b|failed!|timestep too small")
 
 INPUTS = {
     "smux16": "VBK " + " ".join(f"S{i}" for i in range(16)) + " " + " ".join(f"D{i}" for i in range(16)),
@@ -50,27 +47,12 @@ def stand_ins(cell, waves, inner):
     ])
 
 
-def run_deck(deck, waves, folder, inner=("dyn",)):
-    lines = (DECKS / f"{deck}.sp").read_text().splitlines()
-    cell = deck.split("_")[0]
-    text = "\n".join([lines[0], f".param vdd={VDD}", stand_ins(cell, waves, inner), *lines[1:]])
-    (folder / "case.sp").write_text(text + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    return done.stdout + done.stderr, done.returncode
+def run_range(deck, waves, folder, inner=("dyn",)):
+    return run_deck(DECKS / f"{deck}.sp", stand_ins(deck.split("_")[0], waves, inner), folder)
 
 
-def figures(text, code):
-    assert code == 0, text
-    assert not ERROR.search(text), text
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
-
-
-def failed(text, code, reason=""):
-    return (code != 0 or bool(ERROR.search(text))) and reason in text
+def failed_for(text, code, reason=""):
+    return failed(text, code) and reason in text
 
 
 # eval decks: CK is at half swing rising at k*tcyc + tlow = 3k + 1 ns, starts to fall at
@@ -116,13 +98,13 @@ def test_eval_worst_delay(tmp_path, deck, order):
     delays = spread(CYCLES[deck])
     if order == "largest_last":
         delays.reverse()
-    found = figures(*run_deck(deck, {"y": y_eval(delays)}, tmp_path))
+    found = figures(*run_range(deck, {"y": y_eval(delays)}, tmp_path))
     assert found["tp_ps"] == pytest.approx(420, abs=0.1)
 
 
 def test_eval_worst_delay_all_sixteen_branches(tmp_path):
     delays = spread(16)[::-1]
-    found = figures(*run_deck("smux16_eval", {"y": y_eval(delays)}, tmp_path))
+    found = figures(*run_range("smux16_eval", {"y": y_eval(delays)}, tmp_path))
     assert found["tp_ps"] == pytest.approx(420, abs=0.1)
 
 
@@ -130,7 +112,7 @@ def test_eval_worst_delay_all_sixteen_branches(tmp_path):
 def test_eval_missed_cycle_fails(tmp_path, deck):
     delays = [200e-12] * CYCLES[deck]
     delays[2] = None
-    assert failed(*run_deck(deck, {"y": y_eval(delays)}, tmp_path), reason="does not cross VDD/2 in cycle 2")
+    assert failed_for(*run_range(deck, {"y": y_eval(delays)}, tmp_path), reason="does not cross VDD/2 in cycle 2")
 
 
 @pytest.mark.parametrize("deck", ["dmux8_eval", "smux16_eval_ends"])
@@ -138,24 +120,24 @@ def test_eval_crossing_at_the_clock_fall(tmp_path, deck):
     delays = [200e-12] * CYCLES[deck]
     limit = ck_fall(1) - ck_rise(1)
     delays[1] = limit - 2e-12
-    found = figures(*run_deck(deck, {"y": y_eval(delays)}, tmp_path))
+    found = figures(*run_range(deck, {"y": y_eval(delays)}, tmp_path))
     assert found["tp_ps"] == pytest.approx((limit - 2e-12) * 1e12, abs=0.1)
     delays[1] = limit + 2e-12
-    assert failed(*run_deck(deck, {"y": y_eval(delays)}, tmp_path), reason="does not cross VDD/2 in cycle 1")
+    assert failed_for(*run_range(deck, {"y": y_eval(delays)}, tmp_path), reason="does not cross VDD/2 in cycle 1")
 
 
 @pytest.mark.parametrize("deck", ["dmux8_eval", "smux16_eval_ends"])
 def test_eval_y_precharged_by_the_clock_rise(tmp_path, deck):
     delays = [200e-12] * CYCLES[deck]
-    early = figures(*run_deck(deck, {"y": y_eval(delays, {2: ck_rise(3) - 2e-12})}, tmp_path))
+    early = figures(*run_range(deck, {"y": y_eval(delays, {2: ck_rise(3) - 2e-12})}, tmp_path))
     assert early["tp_ps"] == pytest.approx(200, abs=0.1)
-    late = run_deck(deck, {"y": y_eval(delays, {2: ck_rise(3) + 2e-12})}, tmp_path)
-    assert failed(*late, reason="not precharged when CK rises in cycle 3")
+    late = run_range(deck, {"y": y_eval(delays, {2: ck_rise(3) + 2e-12})}, tmp_path)
+    assert failed_for(*late, reason="not precharged when CK rises in cycle 3")
 
 
 @pytest.mark.parametrize("deck", ["dmux8_eval", "smux16_eval_ends"])
 def test_eval_y_stuck_high_fails(tmp_path, deck):
-    assert failed(*run_deck(deck, {"y": [(0, VDD)]}, tmp_path), reason="not precharged when CK rises in cycle 0")
+    assert failed_for(*run_range(deck, {"y": [(0, VDD)]}, tmp_path), reason="not precharged when CK rises in cycle 0")
 
 
 # hold decks: CK is at half swing rising at 1 ns and stays high up to 1001 ns, the end of each run;
@@ -177,8 +159,8 @@ def rising_end(start, stop, top, base=0.0):
 
 @pytest.mark.parametrize("deck", ["dmux8_hold", "smux16_hold"])
 def test_hold_peak_in_the_middle_or_at_the_end(tmp_path, deck):
-    middle = figures(*run_deck(deck, {"y": bump(400e-9, 600e-9, 0.20)}, tmp_path))
-    ending = figures(*run_deck(deck, {"y": rising_end(900e-9, HOLD_TO, 0.21)}, tmp_path))
+    middle = figures(*run_range(deck, {"y": bump(400e-9, 600e-9, 0.20)}, tmp_path))
+    ending = figures(*run_range(deck, {"y": rising_end(900e-9, HOLD_TO, 0.21)}, tmp_path))
     for found, volts in [(middle, 0.20), (ending, 0.21)]:
         for figure in ["y_peak0", "y_peak1", "y_peak"]:
             assert found[figure] == pytest.approx(volts / VDD, rel=1e-3)
@@ -194,7 +176,7 @@ def test_hold_worse_state(tmp_path, deck, worse):
         "y": (bump(400e-9, 600e-9, peaks[0]), rising_end(900e-9, HOLD_TO, peaks[1])),
         "dyn": (bump(300e-9, 500e-9, lows[0], VDD), bump(500e-9, 700e-9, lows[1], VDD)),
     }
-    found = figures(*run_deck(deck, waves, tmp_path))
+    found = figures(*run_range(deck, waves, tmp_path))
     assert found["y_peak0"] == pytest.approx(peaks[0] / VDD, rel=1e-3)
     assert found["y_peak1"] == pytest.approx(peaks[1] / VDD, rel=1e-3)
     assert found["y_peak"] == pytest.approx(0.25 / VDD, rel=1e-3)
@@ -205,14 +187,14 @@ def test_hold_worse_state(tmp_path, deck, worse):
 @pytest.mark.parametrize("deck", ["dmux8_hold", "smux16_hold"])
 def test_hold_window_opens_with_the_clock(tmp_path, deck):
     before = [(0, 0.3), (HOLD_FROM - 2e-12, 0.3), (HOLD_FROM - 1e-12, 0)]
-    assert figures(*run_deck(deck, {"y": before}, tmp_path))["y_peak"] == pytest.approx(0, abs=1e-6)
+    assert figures(*run_range(deck, {"y": before}, tmp_path))["y_peak"] == pytest.approx(0, abs=1e-6)
     after = [(0, 0.3), (HOLD_FROM + 1e-12, 0.3), (HOLD_FROM + 2e-12, 0)]
-    assert figures(*run_deck(deck, {"y": after}, tmp_path))["y_peak"] == pytest.approx(0.3 / VDD, rel=1e-3)
+    assert figures(*run_range(deck, {"y": after}, tmp_path))["y_peak"] == pytest.approx(0.3 / VDD, rel=1e-3)
 
 
 @pytest.mark.parametrize("deck", ["dmux8_hold", "smux16_hold"])
 def test_hold_without_dyn_fails(tmp_path, deck):
-    assert failed(*run_deck(deck, {}, tmp_path, inner=()), reason="xdut.dyn")
+    assert failed_for(*run_range(deck, {}, tmp_path, inner=()), reason="xdut.dyn")
 
 
 # precharge decks: tper=2n, so CK is at half swing rising at 1 ns, starts to fall at 1.975 ns,
@@ -228,31 +210,31 @@ def dyn_cycle(cross=1.1e-9, level=1.1, recovered=2.5e-9):
 
 @pytest.mark.parametrize("deck", ["dmux8_precharge", "smux16_precharge"])
 def test_precharge_level_at_the_clock_rise(tmp_path, deck):
-    found = figures(*run_deck(deck, {"dyn": dyn_cycle()}, tmp_path))
+    found = figures(*run_range(deck, {"dyn": dyn_cycle()}, tmp_path))
     assert found["dyn_share"] == pytest.approx(1.1 / VDD, rel=1e-3)
 
 
 @pytest.mark.parametrize("deck", ["dmux8_precharge", "smux16_precharge"])
 def test_precharge_recovery_around_the_clock_rise(tmp_path, deck):
     before = dyn_cycle(level=0.8) + [(PRECHARGE_RISE - 21e-12, 0.8), (PRECHARGE_RISE - 1e-12, 1.0)]
-    assert figures(*run_deck(deck, {"dyn": before}, tmp_path))["dyn_share"] == pytest.approx(1.0 / VDD, rel=1e-3)
+    assert figures(*run_range(deck, {"dyn": before}, tmp_path))["dyn_share"] == pytest.approx(1.0 / VDD, rel=1e-3)
     after = dyn_cycle(level=0.8) + [(PRECHARGE_RISE + 1e-12, 0.8), (PRECHARGE_RISE + 21e-12, 1.0)]
-    assert figures(*run_deck(deck, {"dyn": after}, tmp_path))["dyn_share"] == pytest.approx(0.8 / VDD, rel=1e-3)
+    assert figures(*run_range(deck, {"dyn": after}, tmp_path))["dyn_share"] == pytest.approx(0.8 / VDD, rel=1e-3)
 
 
 @pytest.mark.parametrize("deck", ["dmux8_precharge", "smux16_precharge"])
 def test_precharge_discharge_by_the_clock_fall(tmp_path, deck):
-    found = figures(*run_deck(deck, {"dyn": dyn_cycle(cross=PRECHARGE_FALL - 2e-12)}, tmp_path))
+    found = figures(*run_range(deck, {"dyn": dyn_cycle(cross=PRECHARGE_FALL - 2e-12)}, tmp_path))
     assert found["dyn_share"] == pytest.approx(1.1 / VDD, rel=1e-3)
-    late = run_deck(deck, {"dyn": dyn_cycle(cross=PRECHARGE_FALL + 2e-12)}, tmp_path)
-    assert failed(*late, reason="DYN did not discharge")
+    late = run_range(deck, {"dyn": dyn_cycle(cross=PRECHARGE_FALL + 2e-12)}, tmp_path)
+    assert failed_for(*late, reason="DYN did not discharge")
 
 
 @pytest.mark.parametrize("deck", ["dmux8_precharge", "smux16_precharge"])
 def test_precharge_without_discharge_fails(tmp_path, deck):
-    assert failed(*run_deck(deck, {"dyn": [(0, VDD)]}, tmp_path), reason="DYN did not discharge")
+    assert failed_for(*run_range(deck, {"dyn": [(0, VDD)]}, tmp_path), reason="DYN did not discharge")
 
 
 @pytest.mark.parametrize("deck", ["dmux8_precharge", "smux16_precharge"])
 def test_precharge_without_dyn_fails(tmp_path, deck):
-    assert failed(*run_deck(deck, {}, tmp_path, inner=()), reason="xdut.dyn")
+    assert failed_for(*run_range(deck, {}, tmp_path, inner=()), reason="xdut.dyn")
