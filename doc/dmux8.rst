@@ -172,7 +172,7 @@ Operating range
 CK to Y of the extracted cell with one branch on, the worst of its eight
 branches, with 5 fF and one abwide_inv_x1 on Y, from one run of
 ``benches/sizing/band.py --grid`` (the range bench ``dmux8_eval``) on the
-commit that set MK to 0.32 um. A cut marked "miss" is over 800 ps.
+cells of commit 9918b00, which set MK to 0.32 um. A cut marked "miss" is over 800 ps.
 
 .. list-table:: CK to Y over the range
    :header-rows: 1
@@ -209,7 +209,7 @@ commit that set MK to 0.32 um. A cut marked "miss" is over 800 ps.
 The cell works over the whole range. With the clock stopped high for 1 us at
 ff and fs, 1.32 V, 125 C, Y stays below 1 % of VDD in both leaky input states
 (every select low with every data bit high, and S0 high with D0 low), and at
-fs, 1.08 V, -40 C DYN is back at VDD well before CK rises again in the 2 ns
+fs, 1.08 V, -40 C DYN is within 0.1 % of VDD when CK rises again in the 2 ns
 cycle. ``signoff run signoff/abwide_range.toml`` holds the cell to these
 rows in CI. The mismatch rows use the kit's mismatch models with signoff's
 fixed seeds.

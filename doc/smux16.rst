@@ -370,8 +370,8 @@ The library's operating range is the kit's five model corners, 1.08 to
 grid gives CK to Y of the extracted cell with one branch on, the worst of its
 16 branches, with VBK from one abwide_lkref and 5 fF and one abwide_inv_x1
 on Y. It comes from one run of ``benches/sizing/band.py --grid`` (the range
-bench ``smux16_eval``, which holds CK high for 2 ns) on the commit that set
-the conventional cell's keeper to 0.32 um. "none" means that Y did not cross
+bench ``smux16_eval``, which holds CK high for 2 ns) on the cells of commit
+9918b00, which set the conventional cell's keeper to 0.32 um. "none" means that Y did not cross
 VDD/2 within those 2 ns, and a cut marked "miss" is over 800 ps.
 
 .. list-table:: CK to Y over the range
