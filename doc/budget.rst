@@ -4,8 +4,9 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, and we plan for 55.
 Each stage of ``.ci/run`` prints its own wall time as ``== stage NAME: N s``.
 The times below come from one run of ``.ci/run`` on a clean clone of commit
-81115df, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
-whole run took 32 minutes 38 seconds.
+ec31905, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
+whole run took 56 minutes 55 seconds (3415 s), within the 60-minute limit
+but 2 minutes over the 55 that we plan for.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +17,58 @@ whole run took 32 minutes 38 seconds.
      - What it runs now
    * - apt-packages
      - part of 3 min
-     - 0
+     - 1
      - nothing was missing on this machine, so apt-get was not called
    * - python-packages
      - part of 3 min
-     - 13
+     - 23
      - the venv with gdstk and pytest
    * - unit-tests
      - part of 3 min
-     - 34
-     - 596 tests; the study bench's tests, which run ngspice, added about 16 s
+     - 89
+     - 709 tests, of which the study bench's run ngspice
    * - views
      - 1 min
-     - 0
+     - 1
      - GDS and LEF of the nine cells
    * - extraction
      - 2 min
-     - 3
+     - 5
      - ``signoff extract`` on the nine cells
    * - liberty
      - 12 min
-     - 873
+     - 1419
      - both corners of abwide_inv_x1, abwide_tinv_x2, abwide_dmux8_x1 and
        abwide_smux16_x1, two workers
    * - verilog
      - part of 1 min
      - 0
      - specify blocks from the committed typical Liberty
+   * - signoff-range
+     - part of 23 min
+     - 182
+     - the range rows of both domino cells, 60 mismatch samples each
    * - signoff
      - 23 min, with the study's 6
-     - 1035
+     - 1695
      - every check but routed, the recheck, lkref, late-input and study
-       benches, and the six faults
+       benches, and the seven faults
 
-The study has no stage of its own, because ``signoff run`` runs its benches
-among the other spec rows. Its 14 runs (three rivals at four conditions,
-and the delays of the two domino rivals at the slow sign-off corner) took
-704 s of single-threaded time in the run above, which is 5.9 minutes on 2
-cores, within the 6 minutes planned. The two faults that the study catches
-took 9 s each, because the faulty cells never evaluate and the bench stops
-after its first delay run. The liberty stage still misses its 12 minutes by
-2.6 minutes. The slice stage does not exist yet, so its budget line (8
+The liberty stage took 1419 s here against 965 s in the CI run of commit
+8de0730 on the same machine. Its work grew little: a local run with eight
+workers on the new sizes took 270 s, or about 36 CPU minutes, against 32 CPU
+minutes before. We take most of the difference to be the machine's variation
+between runs, which we did not measure apart. In this run the stage misses
+its 12 minutes by 12 minutes.
+In the signoff stage the spec rows took 1376 s and the seven faults 318 s,
+of which ``keeper_halved`` is new and runs the study's UNA once.
+
+The range rows take a configuration of their own. Of their 132 runs, 120 are
+mismatch samples, one transient of 24 ns (conventional cell) or 12 ns (split
+cell) each, and every one of the split cell's 60 samples runs to its end,
+because none evaluates. The study has no
+stage of its own, because ``signoff run`` runs its benches among the other
+spec rows. The slice stage does not exist yet, so its budget line (8
 minutes) is not measured, and routed stops at once because there is no
 routed block.
 
