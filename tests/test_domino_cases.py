@@ -2,39 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from decks import VDD, failed, figures, run_deck
+from decks import VDD, domino_stand_ins, failed, figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-INPUTS = {
-    "smux16": "VBK " + " ".join(f"S{i}" for i in range(16)) + " " + " ".join(f"D{i}" for i in range(16)),
-    "dmux8": " ".join(f"S{i}" for i in range(8)) + " " + " ".join(f"D{i}" for i in range(8)),
-}
 INNER = ["a1", "a2", "dyn"] + [f"x{i}" for i in range(7)]
 
 
-def stand_ins(cell, waves):
-    """Cells whose Y and inner nodes follow the given (time, volts) lists, and are 0 V otherwise."""
-    sources = []
-    for node in ["Y", *INNER]:
-        points = waves.get(node.lower(), [(0, 0)])
-        sources.append(f"v{node} {node} VSS pwl({' '.join(f'{time} {volts}' for time, volts in points)})")
-    return "\n".join([
-        ".subckt abwide_lkref VBK VDD VSS",
-        "vvbk VBK VSS 0.02",
-        ".ends",
-        f".subckt abwide_{cell}_x1 Y CK {INPUTS[cell]} VDD VSS",
-        *sources,
-        ".ends",
-        ".subckt abwide_inv_x1 Y A VDD VSS",
-        "ry Y VSS 1meg",
-        ".ends",
-    ])
-
-
 def run_case(cell, name, waves, folder):
-    return run_deck(CASES / cell / f"{name}.sp", stand_ins(cell, waves), folder)
+    return run_deck(CASES / cell / f"{name}.sp", domino_stand_ins(cell, waves, INNER), folder)
 
 
 def bump(start, stop, peak, base=0.0):
