@@ -37,6 +37,15 @@ LOW = 0.1
 # disable delay ends when the current into the held output falls to this share
 RELEASED = 0.1
 
+# leakage states: the transient that brings each state in, the stretch of it that is kept, its
+# largest step and the file of its last levels; a net may move by LEVEL_MARGIN of VDD before
+# and after the operating point
+REACH = 3e-9
+REACH_KEPT = 0.1e-9
+REACH_STEP = 20e-12
+REACHED = "reached.raw"
+LEVEL_MARGIN = 0.1
+
 
 class CharacteriseError(Exception):
     pass
@@ -225,12 +234,10 @@ class CellCorner:
         points = edge_points(start, slew, rising_input, self.vdd)
         largest = max(self.loads_for(arc.related))
         settling = settle(load, largest, self.cell.settle)
-        if arc.related == self.library.clock and not rising_input:
-            # The clock falls only after an evaluation, so the middle nodes hold what
-            # a real cycle leaves on them and not the levels of a DC solution.
-            rise = START + ramp(timing.SLEWS_DOMINO[0] * 1e-9)
-            start = rise + settle(load, largest, self.cell.settle)
-            points = [(0.0, 0.0), (START, 0.0), (rise, self.vdd)] + edge_points(start, slew, False, self.vdd)[1:]
+        # A falling clock starts from the cell's DC state with the clock high, as after a clock
+        # stopped high: the longer the clock has been high, the higher a selected branch has lifted
+        # the nodes that precharge must pull down again, so this is the slowest history. Should that
+        # DC state leave Y low, the output has no fall to measure and the run fails.
         self._inputs(block, state, arc.related, points)
         if evaluates:
             block.waveform(self.library.clock, edge_points(START, timing.SLEWS_DOMINO[0] * 1e-9, True, self.vdd))
@@ -416,27 +423,57 @@ class CellCorner:
         return self._capacitances(keys, results, f"off_capacitance_{output}")[output]
 
     def leakage(self):
-        """Power from every source in each leakage state of the cell table, by one operating point."""
-        groups, lines, index = [], [], 0
+        """Power from every source in each leakage state of the cell table.
+
+        Each state is first reached by a transient, as the cell reaches it in use: a precharge
+        cell starts in precharge with its other inputs set, and its clock rises where the state
+        has it high, so a dynamic node discharges only by an evaluation and a middle node holds
+        what its branch charged. An operating point then settles every node, started from the
+        levels at the end of that transient, and must leave the output and every net of the
+        cell's nodeset on the levels that the transient reached.
+        """
+        groups, states = [], []
         for when in self.cell.leakage:
-            states = self.library.leakage_states(when)
-            if not states:
+            found = self.library.leakage_states(when)
+            if not found:
                 raise CharacteriseError(f"{self.cell.name}: no legal state for leakage when {when!r}")
-            members = []
-            for state in states:
-                lines += self._leakage_instance(index, state)
-                members.append(index)
-                index += 1
-            groups.append((when, members))
+            groups.append((when, list(range(len(states), len(states) + len(found)))))
+            states += found
+        reached = self._reach(states)
+        checked = self._checked_nets(states)
+        lines = []
+        for index, state in enumerate(states):
+            lines += self._leakage_instance(index, state, reach=False)
+            prefix = f"v(x{index}."
+            lines += [f".nodeset {name}={value:.6g}" for name, value in reached.items() if name.startswith(prefix)]
         control = ["op"]
-        for number in range(index):
+        for number in range(len(states)):
             sources = ["vvdd", *(f"v_{pin.lower()}" for pin in self.cell.inputs)]
             terms = " + ".join(f"v(x{number}.{source[1:] if source == 'vvdd' else source[2:]})"
                                f" * -i(v.x{number}.{source})" for source in sources)
             control.append(f"let p{number} = {terms}")
             control.append(f'echo "RESULT p{number} $&p{number}"')
-        deck = "\n".join([
-            f"* {self.cell.name} leakage, {self.corner.name}",
+            for net in checked[number]:
+                control.append(f'echo "RESULT n{number}_{net} $&v(x{number}.{net})"')
+        deck = self._leakage_deck("leakage", lines, control)
+        results = ngspice.run(self.folder / "leakage", deck)
+        for number, state in enumerate(states):
+            for net in checked[number]:
+                found = ngspice.expect(results, [f"n{number}_{net}"], "leakage")[0]
+                if abs(found - reached[f"v(x{number}.{net})"]) > LEVEL_MARGIN * self.vdd:
+                    raise CharacteriseError(
+                        f"{self.cell.name} at {self.corner.name}: in leakage state {describe(state)} the operating "
+                        f"point moved {net} to {found:.3g} V from {reached[f'v(x{number}.{net})']:.3g} V, "
+                        "where the transient left it")
+        values = []
+        for when, members in groups:
+            powers = ngspice.expect(results, [f"p{number}" for number in members], "leakage")
+            values.append((when, sum(powers) / len(powers) * 1e12))
+        return values
+
+    def _leakage_deck(self, name, lines, control):
+        return "\n".join([
+            f"* {self.cell.name} {name}, {self.corner.name}",
             *ngspice.models(self.corner),
             f".temp {self.corner.temp:g}",
             f".include {self.netlist.resolve()}",
@@ -444,29 +481,56 @@ class CellCorner:
             *lines,
             ".control", "set num_threads=1", *control, "quit", ".endc", ".end",
         ]) + "\n"
-        results = ngspice.run(self.folder / "leakage", deck)
-        values = []
-        for when, members in groups:
-            powers = ngspice.expect(results, [f"p{number}" for number in members], "leakage")
-            values.append((when, sum(powers) / len(powers) * 1e12))
-        return values
 
-    def _leakage_instance(self, index, state):
-        outputs = self.library.outputs(state)
-        known = {**state, **outputs}
+    def _checked_nets(self, states):
+        """For each state, the output and internal nets with a known level: output pins by name, nets in xdut."""
+        checked = []
+        for state in states:
+            known = {**state, **self.library.outputs(state)}
+            nets = {}
+            for pin, value in self.library.outputs(state).items():
+                disabled = self.library.disabled.get(pin)
+                if disabled is None or not disabled(state):
+                    nets[pin.lower()] = value
+            for net, expression in self.cell.nodeset.items():
+                nets[f"xdut.{net}"] = Expression(expression)(known)
+            checked.append(nets)
+        return checked
+
+    def _reach(self, states):
+        """Node levels at the end of a transient that brings each state in, checked against its logic."""
+        lines = []
+        for index, state in enumerate(states):
+            lines += self._leakage_instance(index, state, reach=True)
+        control = [f"tran {REACH_STEP:.6g} {REACH:.6g} {REACH - REACH_KEPT:.6g} {REACH_STEP:.6g}",
+                   "set filetype=ascii", f"write {REACHED}"]
+        folder = self.folder / "leakage_reach"
+        ngspice.run(folder, self._leakage_deck("leakage states", lines, control))
+        reached = ngspice.final_point(folder / REACHED)
+        for index, (state, nets) in enumerate(zip(states, self._checked_nets(states))):
+            for net, value in nets.items():
+                name = f"v(x{index}.{net})"
+                if name not in reached:
+                    raise CharacteriseError(f"{folder / REACHED}: no {name}")
+                if abs(reached[name] - level(value, self.vdd)) > LEVEL_MARGIN * self.vdd:
+                    raise CharacteriseError(
+                        f"{self.cell.name} at {self.corner.name}: leakage state {describe(state)} leaves {net} at "
+                        f"{reached[name]:.3g} V, not {level(value, self.vdd):g} V")
+        return reached
+
+    def _leakage_instance(self, index, state, reach):
+        """One state as a subcircuit with its own supplies; in a reach the precharge clock rises at START."""
         lines = [f".subckt state{index}", f"vvdd vdd 0 {self.vdd:g}", "vvss vss 0 0"]
+        clock = self.library.clock
         for pin in self.cell.inputs:
-            lines.append(f"v_{pin.lower()} {pin.lower()} 0 {level(state[pin], self.vdd):g}")
+            if reach and pin == clock and state[pin]:
+                rise = edge_points(START, timing.SLEWS_DOMINO[0] * 1e-9, True, self.vdd)
+                lines.append(f"v_{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{t:.6g} {v:.6g}' for t, v in rise)})")
+            else:
+                lines.append(f"v_{pin.lower()} {pin.lower()} 0 {level(state[pin], self.vdd):g}")
         lines += self.instances
         lines.append(f"xdut {' '.join(ngspice.node(port) for port in self.ports)} {self.cell.name}")
         lines += [".ends", f"x{index} state{index}"]
-        for pin, value in outputs.items():
-            disabled = self.library.disabled.get(pin)
-            if disabled is None or not disabled(state):
-                lines.append(f".nodeset v(x{index}.{pin.lower()})={level(value, self.vdd):g}")
-        for net, expression in self.cell.nodeset.items():
-            value = Expression(expression)(known)
-            lines.append(f".nodeset v(x{index}.xdut.{net})={level(value, self.vdd):g}")
         return lines
 
     # domino constraints
@@ -565,6 +629,10 @@ def search_range(kind, evaluation):
     works, fails, rising = CONSTRAINT_SEARCH[kind]
     return (evaluation - 0.2e-9 if works is None else works), fails, rising
 CONSTRAINT_EDGE = {"setup_falling": "rise", "hold_falling": "rise", "setup_rising": "fall", "hold_rising": "fall"}
+
+
+def describe(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items())
 
 
 def input_rises(arc, edge):

@@ -155,6 +155,46 @@ def parse(text, where):
     return results
 
 
+def final_point(path):
+    """The last point of an ASCII raw file: each voltage by its name, as v(x0.y); the simulator's own
+    device nodes, whose names hold a '#', are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+    names = []
+    for line in lines[first:first + count]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise SimulationError(f"{path}: unparsed variable line {line.strip()!r}")
+        names.append((fields[1], fields[2]))
+    body = [line.split() for line in lines[values:] if line.strip()]
+    if len(body) < count or len(body) % count:
+        raise SimulationError(f"{path}: {len(body)} value lines for {count} variables")
+    last = body[-count:]
+    if len(last[0]) != 2:
+        raise SimulationError(f"{path}: unparsed point line {' '.join(last[0])!r}")
+    found = {}
+    for (name, kind), fields in zip(names, [last[0][1:], *last[1:]]):
+        if len(fields) != 1:
+            raise SimulationError(f"{path}: unparsed value of {name}")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise SimulationError(f"{path}: {name} is {fields[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {name} is {fields[0]!r}, not a number")
+        if kind == "voltage" and "#" not in name:
+            found[name] = value
+    return found
+
+
 def expect(results, names, where):
     """The named results, failing on the first one that ngspice did not print."""
     for name in names:

@@ -32,7 +32,8 @@ class Cell:
     loads: tuple
     three_state: dict = field(default_factory=dict)
     leakage: tuple = ()
-    # internal nets that a DC solution can leave on either level, with the level they hold
+    # internal nets that a DC solution can leave on either level, with the level that the
+    # function gives them; every leakage state must hold them there
     nodeset: dict = field(default_factory=dict)
     # ports that carry no logic, with the cell that biases each in every run
     bias: dict = field(default_factory=dict)

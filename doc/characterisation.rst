@@ -76,9 +76,36 @@ falling output can be slightly negative, because the input edge couples
 charge back into VDD.
 
 Leakage is the power from every source at one operating point, averaged over
-the sampled states of each ``when`` condition of the cell table. Nodes that
-a DC solution could leave at either level (the dynamic node of the domino
-cell) get a ``.nodeset`` at the level that the state gives them.
+the sampled states of each ``when`` condition of the cell table. Each state is
+first reached by a transient of 3 ns, as the cell reaches it in use. A domino
+cell starts in precharge with its select and data pins set, and CK rises
+where the state has it high. The dynamic node therefore discharges only by an
+evaluation, and a middle node holds what its branch charged. The operating
+point then starts from every node's level at the end of that transient and
+settles the slow nodes. The run fails if the transient leaves Y or the
+dynamic node off the level that the function gives them, or if the operating
+point moves either by more than 10 % of VDD from where the transient left it.
+
+Before this change each state was one operating point that set only DYN high
+and Y low. In the deck of twelve abwide_smux16_x1 states at typ_1p20V_25C the
+solver settled the four states with CK high and no branch on with DYN
+discharged and Y high, which the cell never reaches with no branch on. They
+gave 388 to 504 pW, against 685 to 1179 pW once each is reached by a
+transient, because with DYN high the keeper holds VDD across M1 and M2, 4 um
+wide each, and with DYN discharged they carry nothing. The Liberty gave 463 pW
+where signoff's states, whose operating points start with DYN high from its
+own nodesets, gave 716 to 811 pW, and at slow_1p08V_125C it gave 2620 pW
+against 4562 to 4600 pW. A lone operating point of the state with only CK
+high, with the same two nodesets, kept DYN high, while the states with S0 high
+lost it there too. With two nodes set, the solver may take either solution.
+The figures of abwide_inv_x1, abwide_tinv_x2 and abwide_dmux8_x1 moved by less
+than 0.01 %.
+
+The test of the stand-in inverter compares both leakage states with one
+operating point of its devices alone: the off device's drain current with
+VDD across it, and the gate current of the on device. With A low these are
+16 and 17 pA at typ_1p20V_25C, and the cell's 39.2 pW matches VDD times
+their sum.
 
 Tri-state output
 ----------------
@@ -187,10 +214,82 @@ works for setup_falling and hold_rising is the CK high time less 0.2 ns.
 A setup_falling near 1 ns means that a rising input must arrive about when CK
 rises to be read in a 1 ns evaluation window.
 
-The screening keeps every forced state for the CK arcs, where signoff found
-a precharge 6 % slower with branch 15 on and other data high than the states
-without them gave. The leakage leaves the forced states out, because one
-operating point of the 106 instances that they give took more than 8 minutes.
+The screening keeps every forced state for the CK arcs, 34 states at each
+corner. The leakage leaves the forced states out, because one operating point
+of the 106 instances that they give took more than 8 minutes.
+
+Precharge arc
+-------------
+
+The CK to Y fall of both domino cells starts from the cell's DC state with
+CK high and the side state's branch on, as after a clock stopped high, and
+CK falls 50 ps into the transient. How long CK was high before it falls
+matters to the split cell: while it is high, the selected branch keeps
+lifting its A node through the branch devices, whose current falls off
+slowly below threshold, so the longer CK was high the more charge MR1 or
+MR2 must take off the A node and the longer M1 or M2 fights MP. The bench
+``benches/history/clock_high.py`` shows it, with branch 0 on, a 350 ps CK
+fall and 1 fF on Y:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - CK high before the fall
+     - abwide_smux16_x1 slow (ps)
+     - abwide_smux16_x1 typical (ps)
+     - abwide_dmux8_x1 slow (ps)
+     - abwide_dmux8_x1 typical (ps)
+   * - 1.1 ns
+     - 440.3
+     - 335.4
+     - 322.5
+     - 243.9
+   * - 4.1 ns
+     - 467.1
+     - 342.8
+     - 322.4
+     - 243.9
+   * - 32 ns
+     - 495.0
+     - 352.3
+     - 322.3
+     - 243.9
+   * - 300 ns
+     - 519.5
+     - 361.7
+     - 322.3
+     - 243.8
+   * - DC, clock stopped high
+     - 532.4
+     - 372.3
+     - 322.5
+     - 243.9
+
+The split cell's delay grows by about 10 ps (slow) and 3 to 5 ps (typical)
+each time the high time doubles, and the DC state bounds it. The
+conventional cell has no A node, and its delay does not move. Since the
+specification lets the clock stop high, the DC state is the slowest history
+that the arc's ``when`` allows, and the table takes it. At the study's 1 ns
+evaluation the split cell's precharge is about 17 % (slow) and 10 %
+(typical) faster than its table, which a hold check on a path from Y should
+allow for.
+
+Before this change the arc started after 1.1 ns of CK high, and signoff found
+the table 5.8 % fast (440.9 against 468.2 ps at slow_1p08V_125C) with branch
+15 on and D0, D1 and D9 high. The side state was not the cause. Branch 0 alone
+gives 467.1 ps after 4.1 ns of CK high, about the time that signoff's bench
+holds CK high before the edge, and after 4.1 ns signoff's state (``--high S15
+D15 D0 D1 D9``) and branch 15 with every data bit high both give 466.9 ps.
+From the DC state the 34 screened states lie within 1.8 ps of each other at
+the middle of the grid.
+
+Signoff's bench holds CK high for about 4.2 ns, so it finds the split cell's
+table slower than its own run by about the gap between the 4.1 ns and DC
+rows. That item stays open in the pending list with a reason that starts with
+'tool:', and the bench ``precharge_smux16`` stands in: it runs the CK to Y
+fall again in its own code from the clock stopped high, at the table's
+fourth slew and first load, and its row fails beyond 5 % or 2 ps.
 
 Verilog
 -------

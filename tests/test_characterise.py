@@ -423,3 +423,145 @@ def test_cell_without_logic_has_no_function_or_states():
     parsed = liberty.read(liberty.write("probe", TYPICAL, [cell])).one("cell", "abwide_bias_probe")
     assert parsed.attributes["cell_leakage_power"] == "52.8"
     assert parsed.one("pin", "VBK").attributes["direction"] == "output"
+
+
+# leakage: states reached by a transient, and one state against a hand calculation
+
+# the stand-in inverter's devices, as in tests/cases/characterise/abwide_inv_x1.spice
+INVERTER = {"nmos": "w=0.72u l=0.13u", "pmos": "w=1.08u l=0.13u"}
+
+
+def device_currents(off, folder):
+    """Each device of the inverter alone, by one operating point: the drain current of the off one
+    with VDD across it, and the gate current of the on one with VDD from gate to channel."""
+    on = "pmos" if off == "nmos" else "nmos"
+    high, low = f"{TYPICAL.vdd:g}", "0"
+    # off: gate on source; on: drain, source and body on one rail and the gate on the other
+    off_source = high if off == "pmos" else low
+    off_drain = low if off == "pmos" else high
+    on_rail = high if on == "pmos" else low
+    on_gate = low if on == "pmos" else high
+    deck = "\n".join([
+        "* the inverter's two devices",
+        *ngspice.models(TYPICAL),
+        f".temp {TYPICAL.temp:g}",
+        f"v_off_drain od 0 {off_drain}",
+        f"v_off_source os 0 {off_source}",
+        f"x_off od os os os sg13_lv_{off} {INVERTER[off]}",
+        f"v_on_rail onr 0 {on_rail}",
+        f"v_on_gate ong 0 {on_gate}",
+        f"x_on onr ong onr onr sg13_lv_{on} {INVERTER[on]}",
+        ".control", "set num_threads=1", "op",
+        'echo "RESULT off $&i(v_off_drain)"',
+        'echo "RESULT gate $&i(v_on_gate)"',
+        "quit", ".endc", ".end",
+    ]) + "\n"
+    found = ngspice.run(folder, deck)
+    return abs(found["off"]), abs(found["gate"])
+
+
+@pytest.fixture
+def inverter_leakage(tmp_path):
+    library = timing.Library(timing.CELLS["abwide_inv_x1"])
+    corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / "abwide_inv_x1.spice", runs=tmp_path)
+    return dict(corner.leakage())
+
+
+@pytest.mark.parametrize("when, off", [("!A", "nmos"), ("A", "pmos")])
+def test_inverter_leakage_against_its_devices(inverter_leakage, tmp_path, when, off):
+    # With A low the NMOS is off with VDD across it, and VDD also drives the gate current of
+    # the on PMOS, whose gate sits at VSS; with A high the roles swap and the input source
+    # drives the NMOS gate. The two terms are of one size at this corner (16 and 17 pA with A
+    # low), so 10 % catches a factor of 2, a term left out and the two states swapped.
+    off_current, gate_current = device_currents(off, tmp_path / "devices")
+    hand = TYPICAL.vdd * (off_current + gate_current) * 1e12
+    assert inverter_leakage[when] == pytest.approx(hand, rel=0.1)
+
+
+def test_leakage_state_that_only_a_transient_reaches(tmp_path):
+    # Y copies a node that the rising clock lifts; the DC solution leaves it low, so the
+    # operating point moves Y away from where the transient left it and the run fails
+    cell = timing.Cell("coupled_probe", ("CK", "B"), {"Y": "CK & B"}, (0.001,), leakage=("CK & B",))
+    library = timing.Library(cell, clock="CK")
+    corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / "coupled_probe.spice", runs=tmp_path)
+    reached = corner._reach([{"CK": 1, "B": 1}])
+    assert reached["v(x0.y)"] == pytest.approx(TYPICAL.vdd, abs=0.01)
+    with pytest.raises(characterise.CharacteriseError, match="operating point moved y"):
+        corner.leakage()
+
+
+def test_leakage_state_off_its_logic_level_fails(tmp_path):
+    cell = timing.Cell("divider_probe", ("A",), {"Y": "A"}, (0.001,), leakage=("A",))
+    corner = characterise.CellCorner(timing.Library(cell), TYPICAL, netlist=CASES / "divider_probe.spice",
+                                     runs=tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="leaves y at 0.6 V, not 1.2 V"):
+        corner.leakage()
+
+
+RAW = """Title: * probe
+Plotname: Transient Analysis
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(x0.y)\tvoltage
+\t2\ti(v.x0.vvdd)\tcurrent
+Values:
+ 0\t1e-9
+\t0.5
+\t-1e-12
+ 1\t2e-9
+\t1.1
+\t-2e-12
+"""
+
+
+def test_final_point_takes_the_last_voltages(tmp_path):
+    path = tmp_path / "reached.raw"
+    path.write_text(RAW)
+    assert ngspice.final_point(path) == {"v(x0.y)": 1.1}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("\t1.1\n", "\tgarbage\n"), "not a number"),
+    (("\t1.1\n", "\tnan\n"), "not a number"),
+    (("\t-2e-12\n", ""), "value lines"),
+    (("Values:\n", ""), "not an ASCII raw file"),
+    (("\t1\tv(x0.y)\tvoltage\n", "\t1\tv(x0.y)\n"), "unparsed variable line"),
+])
+def test_garbled_raw_file_fails(tmp_path, change, message):
+    path = tmp_path / "reached.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(SimulationError, match=message):
+        ngspice.final_point(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        ngspice.final_point(tmp_path / "reached.raw")
+
+
+# side states: the table takes the slowest, whichever level of the side input it needs
+
+@pytest.mark.parametrize("name, slow", [("side_slow_high", 1), ("side_slow_low", 0)])
+def test_table_takes_the_slower_side_state(monkeypatch, tmp_path, name, slow):
+    monkeypatch.setattr(timing, "SLEWS", (0.001,))
+    cell = timing.Cell(name, ("A", "B"), {"Y": "A"}, (0.01,), leakage=("A",))
+    library = timing.Library(cell)
+    corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / "side_probe.spice", runs=tmp_path)
+    arc = next(arc for arc in library.arcs() if arc.related == "A")
+    assert sorted(state["B"] for state in arc.states["rise"]) == [0, 1]
+    delays = corner.screen("A", [arc])
+    states = characterise.slowest_states(arc.states["rise"], delays[(0, "rise")])
+    assert states == [{"B": slow}]
+    table = corner.table(arc, "rise", states)
+    assert table["delay"][0][0] * 1e-9 == pytest.approx(math.log(2) * 10e3 * 10e-15, rel=0.03)
+
+
+def test_clock_fall_starts_with_the_clock_high():
+    library = domino()
+    corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / "abwide_dmux8_x1.spice")
+    arc = next(arc for arc in library.arcs() if arc.related == "CK")
+    block = corner.arc_block("f", arc, "fall", arc.states["fall"][0], 0.1, 0.001)
+    clock = next(line for line in block.lines if line.startswith("alter @v_ck[pwl]"))
+    assert clock.startswith("alter @v_ck[pwl] = [ 0 1.2 5e-11 1.2 ")

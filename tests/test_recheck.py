@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import os
 import re
 import sys
@@ -920,3 +921,121 @@ def test_clock_fall_matches_the_characteriser():
         clock_fall = characterise.CLOCK_RISE * 1e9 + timing.CELLS[name].evaluation
         assert domino.clock_fall == pytest.approx(clock_fall), name
     assert recheck.CK_RISE == pytest.approx(characterise.CLOCK_RISE * 1e9)
+
+
+# precharge arc from the clock stopped high
+
+PRECHARGE_VALUES = [[0.30 + 0.01 * row + 0.002 * column for column in range(5)] for row in range(5)]
+
+
+def precharge_liberty(variables=("input_net_transition", "total_output_net_capacitance"), values=None,
+                      related="CK"):
+    rows = ", \\\n".join(f'            "{", ".join(f"{value:g}" for value in row)}"'
+                         for row in (values or PRECHARGE_VALUES))
+    return f"""library (test_lib) {{
+  lu_table_template (delay_5x5) {{
+    variable_1 : {variables[0]};
+    variable_2 : {variables[1]};
+    index_1 ("1, 2, 3, 4, 5");
+    index_2 ("1, 2, 3, 4, 5");
+  }}
+  cell (abwide_smux16_x1) {{
+    pin (Y) {{
+      direction : output;
+      timing () {{
+        related_pin : "{related}";
+        timing_sense : positive_unate;
+        cell_fall (delay_5x5) {{
+          index_1 ("0.0186, 0.06, 0.15, 0.35, 0.8");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.06");
+          values ( \\
+{rows} \\
+          );
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def test_precharge_entry_is_the_fourth_slew_and_first_load():
+    figure = recheck.read_precharge(parse(precharge_liberty()), recheck.SMUX16)
+    assert (figure.slew, figure.load) == (0.35, 0.001)
+    assert figure.delay == pytest.approx(0.33)
+
+
+@pytest.mark.parametrize("text, message", [
+    (precharge_liberty(related="S0"), "0 CK timing groups"),
+    (precharge_liberty(variables=("total_output_net_capacitance", "input_net_transition")), "template variables"),
+    (precharge_liberty(values=[[0.3] * 5] * 3), "values are not 5 by 5"),
+])
+def test_unusable_precharge_table_fails(text, message):
+    with pytest.raises(recheck.RecheckError, match=message):
+        recheck.read_precharge(parse(text), recheck.SMUX16)
+
+
+def test_precharge_run_starts_with_the_clock_high():
+    figure = recheck.Precharge(0.35, 0.001, 0.33)
+    run = recheck.precharge_run(figure, SMUX16_PINS, VDD)
+    assert run.sources["CK"][:3] == [(0.0, VDD), (recheck.PRECHARGE_START, VDD),
+                                      (pytest.approx(recheck.PRECHARGE_START + 0.35 / 0.6), 0.0)]
+    assert run.sources["S0"][0][1] == VDD and run.sources["D0"][0][1] == VDD
+    assert all(run.sources[pin][0][1] == 0.0 for pin in SMUX16_PINS if pin not in ("S0", "D0"))
+
+
+@pytest.mark.parametrize("ratio, failures", [(1.0499, 0), (1.0501, 1), (0.9501, 0), (0.9499, 1)])
+def test_precharge_within_five_percent_either_way(ratio, failures):
+    simulated = 0.5
+    found, figures = recheck.judge_precharge(recheck.Precharge(0.35, 0.001, simulated * ratio),
+                                             {"before": VDD, "delay": simulated * 1e-9}, VDD)
+    assert len(found) == failures
+    assert figures["precharge_error_pct"] == pytest.approx(100 * (ratio - 1))
+
+
+@pytest.mark.parametrize("stated, failures", [(0.0109, 0), (0.0121, 1)])
+def test_precharge_floor_of_two_ps(stated, failures):
+    found, _ = recheck.judge_precharge(recheck.Precharge(0.35, 0.001, stated), {"before": VDD, "delay": 0.01e-9}, VDD)
+    assert len(found) == failures
+
+
+@pytest.mark.parametrize("before, delay", [(0.89 * VDD, 0.5e-9), (VDD, 0.0)])
+def test_precharge_from_an_unevaluated_or_unmeasured_cell_fails(before, delay):
+    found, _ = recheck.judge_precharge(recheck.Precharge(0.35, 0.001, 0.5), {"before": before, "delay": delay}, VDD)
+    assert len(found) == 1
+
+
+def test_precharge_of_a_cell_without_clock_fails(tmp_path, capsys):
+    environ, liberty = smux16_inputs(tmp_path)
+    assert recheck.main(["abwide_tinv_x2", "--precharge", "--liberty", str(liberty)], environ) == 2
+    assert "has no precharge arc" in capsys.readouterr().err
+
+
+def test_precharge_deck_on_an_rc_stand_in(tmp_path):
+    # Y follows CK times S0 times D0 through 10 kohm onto 10 fF inside and the 1 fF load, so on
+    # a 0.583 ns ramp the output lags by RC (1 - exp(-t/RC)) at its 50 % crossing t
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        f".subckt abwide_smux16_x1 {' '.join(SMUX16_PORTS)}",
+        "bn n VSS v = v(CK)*v(S0)*v(D0)/1.44",
+        "rn n Y 10k",
+        "cn Y VSS 10f",
+        ".ends",
+        LKREF_STANDIN,
+    ]) + "\n")
+    (tmp_path / "run").mkdir()
+    corner = recheck.read_corner(environment(tmp_path, netlist, models=False))
+    ports = recheck.subckt_ports(netlist, recheck.SMUX16)
+    figure = recheck.Precharge(0.35, 0.001, 0.1)
+    run = recheck.precharge_run(figure, recheck.domino_pins(ports, SMUX16), VDD)
+    extra = [*recheck.bias_instances(netlist, SMUX16), "cload y 0 0.001p"]
+    deck = recheck.write_deck(corner.folder, recheck.SMUX16, corner, ports, [run], extra)
+    result = recheck.run_ngspice(corner.folder, deck, [run])["precharge"]
+    rc, length = 10e3 * 11e-15 * 1e9, 0.35 / 0.6
+    lag = rc
+    for _ in range(20):
+        lag = rc * (1 - math.exp(-(length / 2 + lag) / rc))
+    assert result["before"] == pytest.approx(VDD, abs=1e-3)
+    assert result["delay"] * 1e9 == pytest.approx(lag, rel=0.02)
+    found, figures = recheck.judge_precharge(recheck.Precharge(0.35, 0.001, lag), result, VDD)
+    assert found == [] and abs(figures["precharge_error_pct"]) < 2

@@ -33,7 +33,7 @@ module abwide_smux16_x1 (Y, CK, VBK, S0, S1, S2, S3, S4, S5, S6, S7, S8, S9, S10
 
 	// delays and limits from the typical Liberty, written by abwide.specify
 	specify
-		(CK => Y) = (0.511, 0.237);
+		(CK => Y) = (0.511, 0.294);
 		(S0 => Y) = (0.444, 0.444);
 		(S1 => Y) = (0.444, 0.444);
 		(S2 => Y) = (0.444, 0.444);

@@ -640,6 +640,94 @@ def recheck_domino(domino, library, corner):
     return failures, figures, notes
 
 
+# precharge arc from the clock stopped high
+
+# the CK to Y fall entry that is simulated again: the fourth slew and the first load of the
+# table, where the split cell's delay depends most on how long CK was high
+PRECHARGE_POINT = (3, 0)
+PRECHARGE_START = 0.1
+PRECHARGE_AFTER = 2.0
+PRECHARGE_TOLERANCE = 0.05
+PRECHARGE_FLOOR = 0.002
+PRECHARGE_BRANCH = 0
+
+
+@dataclass
+class Precharge:
+    slew: float
+    load: float
+    delay: float
+
+
+def read_precharge(library, name, point=PRECHARGE_POINT):
+    """The CK to Y fall entry of a domino cell at one slew and load index."""
+    cell = library.child("cell", name)
+    pin = cell.child("pin", "Y")
+    chosen = [timing for timing in pin.children("timing")
+              if timing.attributes.get("related_pin") == ["CK"] and timing.children("cell_fall")]
+    if len(chosen) != 1:
+        raise RecheckError(f"{name} pin Y: {len(chosen)} CK timing groups with a cell_fall, expected 1")
+    table = read_table(chosen[0], "cell_fall")
+    group = chosen[0].children("cell_fall")[0]
+    variables = template_variables(library, group.args[0]) if group.args else []
+    if variables != ["input_net_transition", "total_output_net_capacitance"]:
+        raise RecheckError(f"{name} CK to Y cell_fall: template variables {variables} are not slew and load")
+    row, column = point
+    if row >= len(table.index_1) or column >= len(table.index_2):
+        raise RecheckError(f"{name} CK to Y cell_fall has no entry {row}, {column}")
+    return Precharge(table.index_1[row], table.index_2[column], table.values[row][column])
+
+
+def precharge_run(figure, pins, vdd):
+    """CK falls from the DC state with CK high and one branch on, as after a clock stopped high."""
+    length = figure.slew / RAMP_SHARE
+    stop = PRECHARGE_START + length + PRECHARGE_AFTER
+    sources = {port: steady(0.0, stop) for port in pins}
+    for port in (f"S{PRECHARGE_BRANCH}", f"D{PRECHARGE_BRANCH}"):
+        sources[port] = steady(vdd, stop)
+    sources["CK"] = ramp(PRECHARGE_START, length, vdd, 0.0, stop)
+    half = vdd / 2
+    measures = [
+        ("before", f"meas tran before find v(y) at={PRECHARGE_START}n"),
+        ("delay", f"meas tran delay trig v(ck) val={half:.6g} fall=1 targ v(y) val={half:.6g} fall=1"),
+    ]
+    return Run("precharge", sources, stop, measures)
+
+
+def judge_precharge(figure, result, vdd):
+    failures = []
+    if result["before"] < HIGH_LEVEL * vdd:
+        failures.append(f"Y is at {result['before']:.3f} V before CK falls, so the cell had not evaluated")
+    # ngspice measures in s, the Liberty tables are in ns
+    simulated = result["delay"] * 1e9
+    stated = figure.delay
+    if simulated <= 0:
+        failures.append(f"CK to Y fall measured as {simulated * 1000:.1f} ps")
+        return failures, {"precharge_table_ps": stated * 1000, "precharge_ngspice_ps": simulated * 1000}
+    # signed as signoff prints it: the table against ngspice
+    error = 100 * (stated - simulated) / simulated
+    if abs(stated - simulated) > max(PRECHARGE_TOLERANCE * simulated, PRECHARGE_FLOOR):
+        failures.append(f"CK to Y fall at {figure.slew:g} ns and {figure.load * 1000:g} fF: the table gives "
+                        f"{stated * 1000:.1f} ps, the clock stopped high {simulated * 1000:.1f} ps ({error:+.1f} %)")
+    figures = {"precharge_table_ps": stated * 1000, "precharge_ngspice_ps": simulated * 1000,
+               "precharge_error_pct": error}
+    return failures, figures
+
+
+def recheck_precharge(domino, library, corner):
+    ports = subckt_ports(corner.netlist, domino.cell)
+    pins = domino_pins(ports, domino)
+    figure = read_precharge(library, domino.cell)
+    extra = [*bias_instances(corner.netlist, domino), f"cload y 0 {figure.load:g}p"]
+    run = precharge_run(figure, pins, corner.vdd)
+    folder = corner.folder / "precharge"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, domino.cell, corner, ports, [run], extra)
+    results = run_ngspice(folder, deck, [run])
+    failures, figures = judge_precharge(figure, results["precharge"], corner.vdd)
+    return failures, figures, [f"branch {PRECHARGE_BRANCH} on, CK high from the start"]
+
+
 # tri-state disable and off-state capacitance
 
 @dataclass
@@ -789,6 +877,8 @@ CHECKS = {TINV: recheck_tristate, **{name: partial(recheck_domino, domino) for n
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", choices=sorted(CHECKS))
+    parser.add_argument("--precharge", action="store_true",
+                        help="compare a domino cell's CK to Y fall with a run from the clock stopped high")
     parser.add_argument("--liberty", help="Liberty file, by default build/lib/abwide_CORNER.lib")
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
@@ -798,7 +888,12 @@ def main(argv=None, environ=None):
         liberty_path = Path(args.liberty) if args.liberty else ROOT / "build" / "lib" / f"abwide_{corner.name}.lib"
         library = read_liberty(liberty_path)
         check_conditions(library, corner.vdd, corner.temp)
-        failures, figures, notes = CHECKS[args.cell](library, corner)
+        if args.precharge:
+            if args.cell not in DOMINOES:
+                raise RecheckError(f"{args.cell} has no precharge arc")
+            failures, figures, notes = recheck_precharge(DOMINOES[args.cell], library, corner)
+        else:
+            failures, figures, notes = CHECKS[args.cell](library, corner)
     except RecheckError as error:
         print(f"recheck: error: {error}", file=sys.stderr)
         return 2

@@ -54,7 +54,8 @@ every cell, study figure and fault that is not built yet.
 | `benches/sizing/` | sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1 and `smux16.py` for abwide_smux16_x1 and abwide_lkref on schematics, `band.py` for the size sweep of both on extracted cells over the study and range conditions, and the range grid) |
 | `benches/range/` | the range benches of both domino cells (evaluation, hold with the clock stopped, precharge), run by `signoff` through `signoff/abwide_range.toml` |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
-| `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate, run by it as benches |
+| `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate or cannot reach (the split cell's precharge from the clock stopped high), run by it as benches |
+| `benches/history/` | `clock_high.py`: a domino cell's CK to Y fall against the time that CK was high before it fell |
 | `benches/study/` | the study bench (UNA, delay, energy and FOM of the 16:1 rivals), run by `signoff` on extracted netlists, and `table.py`, which writes the study table from a run's spec values |
 | `doc/` | template, characterisation, design review, budget |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs (the domino bench cases that `signoff` runs among them), `tests/faults/` the planted faults |
