@@ -56,13 +56,14 @@ def measure(cell, corner_name, slew, load, pins=("S0", "D0"), runs=RUNS):
         raise characterise.CharacteriseError(f"unknown corner {corner_name}")
     if libraries.get(cell) is None or not libraries[cell].clock:
         raise characterise.CharacteriseError(f"{cell} is not a precharge cell of the configuration")
-    cell_corner = characterise.CellCorner(libraries[cell], corner, runs=runs)
-    unknown = set(pins) - set(cell_corner.cell.inputs)
+    library = libraries[cell]
+    unknown = set(pins) - set(library.cell.inputs)
     if unknown:
         raise characterise.CharacteriseError(f"{cell} has no pin {' '.join(sorted(unknown))}")
-    state = {pin: int(pin in pins) for pin in cell_corner.cell.inputs}
-    if not libraries[cell].outputs({**state, libraries[cell].clock: 1})["Y"]:
+    state = {pin: int(pin in pins) for pin in library.cell.inputs}
+    if not library.outputs({**state, library.clock: 1})["Y"]:
         raise characterise.CharacteriseError(f"{' '.join(pins)} high turns no branch of {cell} on")
+    cell_corner = characterise.CellCorner(library, corner, runs=runs)
     rows = [(f"{high:g} ns", high * 1e-9) for high in HIGH_TIMES] + [("DC, clock stopped high", None)]
     blocks = [block(cell_corner, f"h{index}", high, slew * 1e-9, load, pins)
               for index, (_, high) in enumerate(rows)]
