@@ -63,6 +63,15 @@ its 12 minutes by 12 minutes.
 In the signoff stage the spec rows took 1376 s and the seven faults 318 s,
 of which ``keeper_halved`` is new and runs the study's UNA once.
 
+The run of cde2d0f (each leakage state reached by a transient, the
+precharge arc from the clock stopped high) took 3620 s, 60 minutes 20 seconds,
+over the limit: unit tests 78 s, liberty 1434 s, signoff-range 209 s and
+signoff 1875 s. The liberty stage hardly moved (leakage and the shorter
+precharge transients about cancel), while the signoff stage took 180 s more
+than the run of ec31905. During that run the other six cores of the machine
+ran a characterisation and a full ``signoff run`` of the next change, and we
+did not measure how much that slowed the two CI cores.
+
 The range rows take a configuration of their own. Of their 132 runs, 120 are
 mismatch samples, one transient of 24 ns (conventional cell) or 12 ns (split
 cell) each, and every one of the split cell's 60 samples runs to its end,
