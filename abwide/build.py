@@ -8,9 +8,10 @@ from pathlib import Path
 import gdstk
 
 from . import lef
-from .cells import core, dmux, smux, tinv
+from .cells import aomux, core, dmux, gates, keep, smux, ties, tinv
 
-CELLS = {**core.CELLS, **tinv.CELLS, **dmux.CELLS, **smux.CELLS}
+CELLS = {**core.CELLS, **tinv.CELLS, **dmux.CELLS, **smux.CELLS, **gates.CELLS, **ties.CELLS, **aomux.CELLS,
+         **keep.CELLS}
 
 # fixed timestamp so that a rebuilt GDS compares byte for byte
 EPOCH = datetime.datetime(2000, 1, 1)

@@ -86,37 +86,101 @@ def read_config(path=CONFIG):
 
 
 def bias_cell(name, corner, netlist=None, runs=RUNS):
-    """Area and supply power of a cell that has no logic, such as the keeper bias abwide_lkref."""
+    """Area, supply power and pin capacitance of a cell that has no logic: the keeper bias
+    abwide_lkref, or the bus keeper abwide_buskeep, whose pin is the bus itself."""
     netlist = Path(netlist or EXTRACTED / f"{name}.spice")
     ports = ngspice.subckt_ports(netlist, name)
     signals = [port for port in ports if port not in ("VDD", "VSS")]
+    directions = lef_directions(name)
+    held = [pin for pin in signals if directions.get(pin) == "INOUT"]
+    if len(held) > 1:
+        raise CharacteriseError(f"{name}: more than one inout pin ({' '.join(held)})")
+    # a keeper's leakage is taken in each level that it holds, with a source on its pin at that level
+    states = [("", None)] if not held else [(held[0], True), (f"!{held[0]}", False)]
     nodes = " ".join(ngspice.node(port) for port in ports)
+    lines = []
+    for number, (_, high) in enumerate(states):
+        lines += [f".subckt state{number}", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+        if held:
+            lines.append(f"v_pin {ngspice.node(held[0])} 0 {level(high, corner.vdd):g}")
+        lines += [f"xdut {nodes} {name}", ".ends", f"x{number} state{number}"]
+    control = []
+    for number in range(len(states)):
+        terms = f"v(x{number}.vdd) * -i(v.x{number}.vvdd)"
+        if held:
+            terms += f" + v(x{number}.{ngspice.node(held[0])}) * -i(v.x{number}.v_pin)"
+        control += [f"let p{number} = {terms}", f'echo "RESULT p{number} $&p{number}"']
     deck = "\n".join([
         f"* {name} leakage, {corner.name}",
         *ngspice.models(corner),
         f".temp {corner.temp:g}",
         f".include {netlist.resolve()}",
-        f"vvdd vdd 0 {corner.vdd:g}",
-        "vvss vss 0 0",
-        f"xdut {nodes} {name}",
-        ".control", "set num_threads=1", "op",
-        "let power = v(vdd) * -i(vvdd)",
-        'echo "RESULT power $&power"',
+        *lines,
+        ".control", "set num_threads=1", "op", *control,
         "quit", ".endc", ".end",
     ]) + "\n"
-    power = ngspice.expect(ngspice.run(Path(runs) / corner.name / name / "leakage", deck), ["power"], name)[0]
+    results = ngspice.run(Path(runs) / corner.name / name / "leakage", deck)
+    powers = ngspice.expect(results, [f"p{number}" for number in range(len(states))], name)
+    leakage = [(when, power * 1e12) for (when, _), power in zip(states, powers)]
+    outputs = {}
+    for pin in signals:
+        direction = directions.get(pin)
+        if direction not in ("OUTPUT", "INOUT"):
+            raise CharacteriseError(f"{name} pin {pin}: LEF direction {direction}, expected OUTPUT or INOUT")
+        capacitance = bus_capacitance(name, pin, corner, netlist, ports, runs) if direction == "INOUT" else None
+        outputs[pin] = {"function": "", "three_state": "", "max_capacitance": None, "capacitance": capacitance,
+                        "direction": direction.lower()}
+        if direction == "INOUT":
+            # a keeper's pin is the bus that it holds
+            outputs[pin]["driver_type"] = "bus_hold"
     return {
         "name": name,
         "area": area(name),
         "inputs": (),
-        "outputs": {pin: {"function": "", "three_state": "", "max_capacitance": None, "capacitance": None}
-                    for pin in signals},
+        "outputs": outputs,
         "capacitance": {},
         "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
         "timing": [],
         "constraints": [],
-        "leakage": [("", power * 1e12)],
+        "leakage": leakage,
     }
+
+
+def bus_capacitance(name, pin, corner, netlist, ports, runs=RUNS):
+    """Charge over swing of a source that ramps a keeper's pin from one rail to the other, both ways.
+
+    The keeper fights the ramp until it flips, so its crowbar charge is part of the figure, as it
+    is for a driver that overdrives it.
+    """
+    slew = timing.SLEWS[0] * 1e-9
+    blocks = []
+    for rising in (True, False):
+        block = Block(f"{pin.lower()}{'r' if rising else 'f'}", corner.vdd)
+        block.waveform(pin, edge_points(START, slew, rising, corner.vdd))
+        stop = START + ramp(slew) + 0.4e-9
+        block.transient(stop, slew)
+        block.charge("charge", f"v_{pin.lower()}", START - 5e-12, stop)
+        blocks.append(block)
+    lines = ngspice.header(f"{name} {pin} capacitance, {corner.name}", corner, netlist, name, ports, (), (),
+                           driven=(pin,))
+    lines += [".control", "set num_threads=1", *(block.text() for block in blocks), "quit", ".endc", ".end"]
+    results = ngspice.run(Path(runs) / corner.name / name / "capacitance", "\n".join(lines) + "\n")
+    charges = ngspice.expect(results, [f"{pin.lower()}r_charge", f"{pin.lower()}f_charge"], name)
+    rise, fall = (abs(charge) / corner.vdd * 1e12 for charge in charges)
+    return {"rise": rise, "fall": fall}
+
+
+def lef_directions(cell):
+    path = LEF / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}")
+    found = {}
+    for block in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", path.read_text(), re.M | re.S):
+        match = re.search(r"DIRECTION\s+(\w+)\s*;", block.group(2))
+        if not match:
+            raise CharacteriseError(f"{path}: pin {block.group(1)} has no DIRECTION")
+        found[block.group(1)] = match.group(1)
+    return found
 
 
 def clock_of(precharge):
@@ -670,11 +734,15 @@ def submit(cell_corner, pool):
     # the bias levels come first, so that no two jobs run them at once
     cell_corner.bias_levels()
     arcs = library.arcs()
+    searched = searched_pins(cell_corner.cell)
     by_pin = {}
     for arc in arcs:
-        by_pin.setdefault(arc.related, []).append(arc)
+        # a pin between the searched ends of its group takes the slower end's tables in collect
+        if arc.related in searched:
+            by_pin.setdefault(arc.related, []).append(arc)
     plan = {
         "corner": cell_corner,
+        "arcs": arcs,
         "by_pin": by_pin,
         "screened": {pin: pool.submit(cell_corner.screen, pin, pin_arcs) for pin, pin_arcs in by_pin.items()
                      if any(arc.kind == "combinational" and len(arc.states[edge]) > KEPT_STATES
@@ -686,7 +754,6 @@ def submit(cell_corner, pool):
         "constraints": {},
     }
     if library.clock:
-        searched = searched_pins(cell_corner.cell)
         for arc in arcs:
             if arc.related == library.clock or arc.related not in searched:
                 continue
@@ -704,6 +771,30 @@ def searched_pins(cell):
             raise CharacteriseError(f"{cell.name}: searched pins {' '.join(searched)} are not in their group")
         skipped |= set(members) - set(searched)
     return set(cell.inputs) - skipped
+
+
+def shared_tables(cell, arcs, simulated):
+    """Timing groups in arc order; an unsearched pin takes the group of its group's slower searched pin."""
+    groups = []
+    for arc in arcs:
+        key = (arc.related, arc.output, arc.kind)
+        if key in simulated:
+            groups.append(simulated[key])
+            continue
+        members = next((searched for members, searched in cell.shared if arc.related in members), ())
+        candidates = [simulated[(pin, arc.output, arc.kind)] for pin in members
+                      if (pin, arc.output, arc.kind) in simulated]
+        if not candidates or len(candidates) != len(members):
+            raise CharacteriseError(f"{cell.name}: no simulated {arc.kind} arc from the searched pins of "
+                                    f"{arc.related} to {arc.output}")
+        slowest = max(candidates, key=mean_delay)
+        groups.append({**slowest, "related": arc.related, "sense": arc.sense})
+    return groups
+
+
+def mean_delay(group):
+    values = [value for tables in group["edges"].values() for row in tables["delay"] for value in row]
+    return sum(values) / len(values)
 
 
 def shared_constraints(cell, values):
@@ -737,11 +828,12 @@ def collect(plan, submitted):
     cell_corner = plan["corner"]
     library = cell_corner.library
     cell = cell_corner.cell
-    timing_groups = {}
+    simulated = {}
     for arc, edge, future in submitted:
-        group = timing_groups.setdefault((arc.related, arc.output, arc.kind), {
+        group = simulated.setdefault((arc.related, arc.output, arc.kind), {
             "related": arc.related, "output": arc.output, "kind": arc.kind, "sense": arc.sense, "edges": {}})
         group["edges"][edge] = future.result()
+    timing_groups = shared_tables(cell, plan["arcs"], simulated)
     off = plan["off"]
     measured = {key: future.result() for key, future in plan["constraints"].items()}
     # pins in the cell's input order, as before sharing
@@ -758,7 +850,7 @@ def collect(plan, submitted):
                     for pin, function in cell.outputs.items()},
         "capacitance": {**plan["capacitance"].result(), **plan["bias_capacitance"].result()},
         "max_transition": max(timing.SLEWS[-1], timing.SLEWS_DOMINO[-1]),
-        "timing": list(timing_groups.values()),
+        "timing": timing_groups,
         "constraints": [{"pin": pin, "related": library.clock, "kind": kind, "edge": CONSTRAINT_EDGE[kind],
                          "value": value} for (pin, kind), value in constraints.items()],
         "leakage": plan["leakage"].result(),

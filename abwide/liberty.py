@@ -142,7 +142,9 @@ def write_cell(cell, constraint_slew):
         lines.append("    }")
 
     for pin, output in cell["outputs"].items():
-        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        lines += [f"    pin ({pin}) {{", f"      direction : {output.get('direction', 'output')};"]
+        if output.get("driver_type"):
+            lines.append(f"      driver_type : {output['driver_type']};")
         if output["function"]:
             lines.append(f'      function : "{output["function"]}";')
         if output["three_state"]:

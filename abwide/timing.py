@@ -11,6 +11,7 @@ SLEWS = (0.0186, 0.06, 0.15, 0.35, 0.8)
 SLEWS_DOMINO = (0.0186, 0.1, 0.3, 0.8)
 LOADS_X1 = (0.001, 0.004, 0.012, 0.03, 0.06)
 LOADS_X2 = (0.002, 0.008, 0.024, 0.06, 0.12)
+LOADS_X4 = (0.004, 0.016, 0.048, 0.12, 0.24)
 LOADS_DOMINO = (0.001, 0.006, 0.02, 0.06)
 
 # constraints are single values at one slew on both pins
@@ -52,10 +53,27 @@ def _onehot_terms(count):
     return " | ".join(f"S{i}&D{i}" for i in range(count))
 
 
+_AOMUX = " | ".join(f"S{i}&D{i}" for i in range(4))
+
 CELLS = {
     "abwide_inv_x1": Cell("abwide_inv_x1", ("A",), {"Y": "!A"}, LOADS_X1, leakage=("A", "!A")),
+    "abwide_buf_x4": Cell("abwide_buf_x4", ("A",), {"Y": "A"}, LOADS_X4, leakage=("A", "!A")),
+    "abwide_or2_x1": Cell(
+        "abwide_or2_x1", ("A", "B"), {"Y": "A | B"}, LOADS_X1, leakage=("!A&!B", "A&!B", "!A&B", "A&B"),
+    ),
+    "abwide_aomux4_x1": Cell(
+        "abwide_aomux4_x1", (*(f"S{i}" for i in range(4)), *(f"D{i}" for i in range(4))), {"Y": _AOMUX},
+        LOADS_X1, leakage=(f"!({_AOMUX})", _AOMUX),
+    ),
+    # no inputs: one leakage figure, and the output's function is a constant
+    "abwide_tiehi": Cell("abwide_tiehi", (), {"Y": "1"}, LOADS_X1, leakage=("",)),
+    "abwide_tielo": Cell("abwide_tielo", (), {"Y": "0"}, LOADS_X1, leakage=("",)),
     "abwide_tinv_x2": Cell(
         "abwide_tinv_x2", ("A", "EN"), {"Y": "!A"}, LOADS_X2, three_state={"Y": "!EN"},
+        leakage=("A&EN", "!A&EN", "A&!EN", "!A&!EN"),
+    ),
+    "abwide_tinv_x4": Cell(
+        "abwide_tinv_x4", ("A", "EN"), {"Y": "!A"}, LOADS_X4, three_state={"Y": "!EN"},
         leakage=("A&EN", "!A&EN", "A&!EN", "!A&!EN"),
     ),
     "abwide_dmux8_x1": Cell(
@@ -265,7 +283,8 @@ class Library:
     # other states
 
     def leakage_states(self, when):
-        condition = Expression(when)
+        # a cell without inputs has one state and states no condition
+        condition = Expression(when or "1")
         # a wide cell's forced states would make one operating point of about a hundred instances
         return self.sample(lambda state: both(self.accept_legal(state), condition(state)), forced=self.cell.forced)
 

@@ -93,24 +93,47 @@ The characteriser runs these transients at each corner.
      - Transients a corner
      - Of which in constraint searches
    * - abwide_inv_x1
-     - 52
+     - 53
+     - 0
+   * - abwide_buf_x4
+     - 53
+     - 0
+   * - abwide_or2_x1
+     - 109
+     - 0
+   * - abwide_tiehi, abwide_tielo
+     - 1 each
      - 0
    * - abwide_tinv_x2
-     - 122
+     - 123
+     - 0
+   * - abwide_tinv_x4
+     - 123
+     - 0
+   * - abwide_buskeep
+     - 2
+     - 0
+   * - abwide_aomux4_x1
+     - 613
      - 0
    * - abwide_dmux8_x1
-     - 812
+     - 490
      - 160
    * - abwide_smux16_x1
-     - 1,344
+     - 865
      - 320
 
 A search takes 10 transients (two ends and 8 bisection steps). Both domino
 cells search their checks on the two ends of each group of eight pins only
 and share the values within the group, which keeps abwide_dmux8_x1 to 16
 searches and abwide_smux16_x1 to 32 (the characterisation document,
-sections "Domino timing" and "Split domino cell"). The domino cells'
-transients are the longest of the library, because they settle for 1.1 and
-1.35 ns after each edge and hold CK high for 1.5 ns in their searches. In a
-local run with 7 workers, on the commit that shared the checks of
-abwide_dmux8_x1, the stage used 32 CPU minutes in 5.4 minutes.
+sections "Domino timing" and "Split domino cell"). Their delay tables are
+shared the same way, so only the end pins' arcs are simulated. The domino
+cells' transients are the longest of the library, because they settle for
+1.1 and 1.35 ns after each edge and hold CK high for 1.5 ns in their
+searches. The counts include the leakage states' transient (one a cell).
+Local runs of the whole stage, with no other load on the machine: 42.3 CPU
+minutes for the four cells of 49bb2c6 (8 workers, 5.8 minutes), 41.8 CPU
+minutes with each leakage state reached by a transient (8 workers, 5.5
+minutes), and 35.5 CPU minutes for all eleven cells with shared delay tables
+(6 workers, 372 s, while two more cores ran CI).

@@ -29,12 +29,15 @@ Grids
    * - Arcs
      - Slews (ns)
      - Loads (pF)
-   * - abwide_inv_x1, and CK of abwide_dmux8_x1
+   * - abwide_inv_x1, abwide_or2_x1, abwide_aomux4_x1, and CK of the domino cells
      - 0.0186, 0.06, 0.15, 0.35, 0.8
      - 0.001, 0.004, 0.012, 0.03, 0.06
    * - abwide_tinv_x2
      - 0.0186, 0.06, 0.15, 0.35, 0.8
      - 0.002, 0.008, 0.024, 0.06, 0.12
+   * - abwide_buf_x4, abwide_tinv_x4
+     - 0.0186, 0.06, 0.15, 0.35, 0.8
+     - 0.004, 0.016, 0.048, 0.12, 0.24
    * - select and data pins of abwide_dmux8_x1
      - 0.0186, 0.1, 0.3, 0.8
      - 0.001, 0.006, 0.02, 0.06
@@ -107,6 +110,20 @@ VDD across it, and the gate current of the on device. With A low these are
 16 and 17 pA at typ_1p20V_25C, and the cell's 39.2 pW matches VDD times
 their sum.
 
+Cells without logic
+-------------------
+
+The tie cells have no input. Their output's function is the constant, and
+their one leakage figure comes from the same transient and operating point as
+any other state, which also checks that Y sits on its rail. abwide_lkref and
+abwide_buskeep have no logic at all, so the Liberty states their area, the
+power from VDD at one operating point and their pins' directions. The bus
+keeper's pin A is ``inout`` with ``driver_type : bus_hold``, and its
+capacitance is the charge over swing of a source that ramps A at the first
+slew. The keeper fights that ramp until it flips, so the crowbar charge is in
+the figure, as it is for a driver that overdrives the keeper. Their benches
+judge what they do (see the signoff configuration).
+
 Tri-state output
 ----------------
 
@@ -175,7 +192,12 @@ must stay at least 406 ps. Between the two the result is not defined.
 
 The checks are searched on branches 0 and 7, the two ends of the cell, for
 their select and data pins, and every other pin of the same kind takes the
-larger of the two values. That keeps the 64 searches to 16.
+larger of the two values. That keeps the 64 searches to 16. The delay tables
+are shared the same way: the arcs of S0, S7, D0 and D7 are screened and
+simulated, and every other select or data pin takes the tables of the end of
+its kind whose delays are larger on average. The branches differ only in
+where they sit along DYN, and signoff's arcs check simulates every pin's
+tables again, so a middle pin that the sharing did not fit would fail there.
 
 Signoff reports that no allowed input sequence shows these checks under
 ``precharge = "!CK"`` and simulates none of them. The bench ``recheck_dmux8``
@@ -203,7 +225,8 @@ sparsest, the densest and two seeded states.
 
 The checks are searched on branches 0, 7, 8 and 15 only, which are the two
 ends of each half, for both their select and data pins. Each other pin of the
-same half and kind takes the larger of the two searched values. The bench
+same half and kind takes the larger of the two searched values, and the
+tables of the slower of the two ends, as in abwide_dmux8_x1. The bench
 ``recheck_smux16`` then runs every one of the 128 checks at its stated value
 and 30 % short of it, so a pin that the sharing does not fit would show
 there.

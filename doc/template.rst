@@ -156,9 +156,27 @@ Cell sizes
    * - abwide_inv_x1
      - 3
      - 1.44
+   * - abwide_buf_x4
+     - 7
+     - 3.36
+   * - abwide_or2_x1
+     - 5
+     - 2.40
+   * - abwide_tiehi, abwide_tielo
+     - 3
+     - 1.44
    * - abwide_tinv_x2
      - 8
      - 3.84
+   * - abwide_tinv_x4
+     - 10
+     - 4.80
+   * - abwide_buskeep
+     - 3
+     - 1.44
+   * - abwide_aomux4_x1
+     - 13
+     - 6.24
    * - abwide_dmux8_x1
      - 24
      - 11.52

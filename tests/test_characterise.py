@@ -565,3 +565,77 @@ def test_clock_fall_starts_with_the_clock_high():
     block = corner.arc_block("f", arc, "fall", arc.states["fall"][0], 0.1, 0.001)
     clock = next(line for line in block.lines if line.startswith("alter @v_ck[pwl]"))
     assert clock.startswith("alter @v_ck[pwl] = [ 0 1.2 5e-11 1.2 ")
+
+
+# pins between the searched ends of a group share the slower end's tables
+
+def simulated_group(pin, delay):
+    table = {"index_1": [0.1], "index_2": [0.01], "delay": [[delay]], "transition": [[0.05]], "energy": [[1.0]]}
+    return {"related": pin, "output": "Y", "kind": "combinational", "sense": "positive_unate",
+            "edges": {"rise": table}}
+
+
+def shared_probe():
+    cell = timing.Cell("shared_probe", ("S0", "S1", "S2"), {"Y": "S0 | S1 | S2"}, (0.01,),
+                       shared=((("S0", "S1", "S2"), ("S0", "S2")),))
+    return cell, timing.Library(cell).arcs()
+
+
+@pytest.mark.parametrize("first, last, source", [(0.2, 0.3, "S2"), (0.3, 0.2, "S0")])
+def test_unsearched_pin_takes_the_slower_end(first, last, source):
+    cell, arcs = shared_probe()
+    simulated = {(pin, "Y", "combinational"): simulated_group(pin, delay) for pin, delay in (("S0", first), ("S2", last))}
+    groups = characterise.shared_tables(cell, arcs, simulated)
+    assert [group["related"] for group in groups] == ["S0", "S1", "S2"]
+    assert groups[1]["edges"]["rise"]["delay"] == [[max(first, last)]]
+    assert groups[1]["edges"] is simulated[(source, "Y", "combinational")]["edges"]
+
+
+def test_unsearched_pin_without_its_ends_fails():
+    cell, arcs = shared_probe()
+    simulated = {("S0", "Y", "combinational"): simulated_group("S0", 0.2)}
+    with pytest.raises(characterise.CharacteriseError, match="searched pins of S1"):
+        characterise.shared_tables(cell, arcs, simulated)
+
+
+# cells without inputs, and the bus keeper
+
+def test_tie_leakage_against_its_resistors(tmp_path):
+    cell = timing.Cell("tie_probe", (), {"Y": "1"}, (0.001,), leakage=("",))
+    corner = characterise.CellCorner(timing.Library(cell), TYPICAL, netlist=CASES / "tie_probe.spice", runs=tmp_path)
+    assert corner.library.arcs() == []
+    [(when, power)] = corner.leakage()
+    assert when == ""
+    assert power == pytest.approx(TYPICAL.vdd ** 2 / (1e9 + 10e3) * 1e12, rel=0.01)
+
+
+@pytest.fixture
+def keeper(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "LEF", CASES)
+    return characterise.bias_cell("keeper_probe", TYPICAL, netlist=CASES / "keeper_probe.spice", runs=tmp_path)
+
+
+def test_keeper_leakage_in_both_held_states(keeper):
+    # a floating pin would leave the loop at its switching point, drawing microamperes
+    states = dict(keeper["leakage"])
+    assert set(states) == {"A", "!A"}
+    assert all(0 < value < 1000 for value in states.values())
+    pin = keeper["outputs"]["A"]
+    assert (pin["direction"], pin["driver_type"]) == ("inout", "bus_hold")
+    # pF, as in the Liberty
+    assert all(0.0005 < pin["capacitance"][edge] < 0.02 for edge in ("rise", "fall"))
+
+
+def test_keeper_pin_must_be_inout_or_output(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "LEF", CASES)
+    netlist = tmp_path / "input_probe.spice"
+    netlist.write_text((CASES / "keeper_probe.spice").read_text().replace("keeper_probe", "input_probe"))
+    with pytest.raises(characterise.CharacteriseError, match="LEF direction INPUT"):
+        characterise.bias_cell("input_probe", TYPICAL, netlist=netlist, runs=tmp_path)
+
+
+def test_missing_lef_direction_fails(monkeypatch, tmp_path):
+    (tmp_path / "bare.lef").write_text("MACRO bare\n  PIN A\n  END A\nEND bare\n")
+    monkeypatch.setattr(characterise, "LEF", tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="no DIRECTION"):
+        characterise.lef_directions("bare")

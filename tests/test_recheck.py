@@ -1039,3 +1039,70 @@ def test_precharge_deck_on_an_rc_stand_in(tmp_path):
     assert result["delay"] * 1e9 == pytest.approx(lag, rel=0.02)
     found, figures = recheck.judge_precharge(recheck.Precharge(0.35, 0.001, lag), result, VDD)
     assert found == [] and abs(figures["precharge_error_pct"]) < 2
+
+
+# drive ratio of abwide_tinv_x4 to abwide_tinv_x2
+
+def drive_cell(name, slope, related="A"):
+    def table(kind):
+        rows = ", \\\n".join(f'"0.1, {0.1 + slope * 0.06:g}, {0.1 + slope * 0.12:g}"' for _ in range(2))
+        return f"""        {kind} (t) {{
+          index_1 ("0.0186, 0.06");
+          index_2 ("0.002, 0.06, 0.12");
+          values ({rows});
+        }}
+"""
+    return f"""  cell ({name}) {{
+    pin (Y) {{
+      direction : output;
+      timing () {{
+        related_pin : "{related}";
+        timing_type : combinational;
+{table("cell_rise")}{table("cell_fall")}      }}
+    }}
+  }}
+"""
+
+
+def drive_library(x2=4.0, x4=2.0, related="A"):
+    return parse(f"library (probe) {{\n{drive_cell(recheck.TINV, x2, related)}{drive_cell(recheck.TINV_X4, x4)}}}\n")
+
+
+def test_drive_slope_is_the_delay_over_the_two_largest_loads():
+    # kohm: ns per pF over the last two loads
+    slopes = recheck.drive_slope(drive_library(), recheck.TINV)
+    assert slopes == {"rise": pytest.approx(4.0), "fall": pytest.approx(4.0)}
+
+
+@pytest.mark.parametrize("ratio, failures", [(2.0 / 1.199, 0), (2.0 / 1.201, 2), (2.0 / 0.801, 0), (2.0 / 0.799, 2)])
+def test_drive_ratio_within_twenty_percent_either_way(ratio, failures):
+    # the tables give a ratio of 2; the currents give ratio, over and under it
+    slopes = {recheck.TINV: {"rise": 4.0, "fall": 4.0}, recheck.TINV_X4: {"rise": 2.0, "fall": 2.0}}
+    currents = {"x2_rise": 1e-4, "x2_fall": -1e-4, "x4_rise": ratio * 1e-4, "x4_fall": -ratio * 1e-4}
+    found, figures = recheck.judge_drive(slopes, currents)
+    assert len(found) == failures
+    assert figures["drive_ratio_rise_liberty"] == pytest.approx(2.0)
+
+
+def test_drive_ratio_catches_a_halved_driver():
+    slopes = {recheck.TINV: {"rise": 4.0, "fall": 4.0}, recheck.TINV_X4: {"rise": 2.0, "fall": 2.0}}
+    currents = {"x2_rise": 1e-4, "x2_fall": 1e-4, "x4_rise": 1e-4, "x4_fall": 1e-4}
+    found, _ = recheck.judge_drive(slopes, currents)
+    assert len(found) == 2
+
+
+def test_drive_without_its_arc_fails():
+    with pytest.raises(recheck.RecheckError, match="0 combinational groups related to A"):
+        recheck.drive_slope(drive_library(related="EN"), recheck.TINV)
+
+
+def test_dead_driver_fails():
+    slopes = {recheck.TINV: {"rise": 4.0, "fall": 4.0}, recheck.TINV_X4: {"rise": 2.0, "fall": 2.0}}
+    found, _ = recheck.judge_drive(slopes, {"x2_rise": 0.0, "x2_fall": 1e-4, "x4_rise": 1e-4, "x4_fall": 2e-4})
+    assert found == ["abwide_tinv_x2 drives no current at VDD/2 (rise)"]
+
+
+def test_drive_check_is_of_tinv_x4(tmp_path, capsys):
+    environ, liberty = smux16_inputs(tmp_path)
+    assert recheck.main(["abwide_tinv_x2", "--drive", "--liberty", str(liberty)], environ) == 2
+    assert "the drive check is of abwide_tinv_x4" in capsys.readouterr().err

@@ -22,6 +22,7 @@ DMUX8 = "abwide_dmux8_x1"
 SMUX16 = "abwide_smux16_x1"
 LKREF = "abwide_lkref"
 TINV = "abwide_tinv_x2"
+TINV_X4 = "abwide_tinv_x4"
 
 # straight ramps carry the 20-80 % slew over 60 % of their length
 RAMP_SHARE = 0.6
@@ -741,19 +742,19 @@ class TristateFigures:
     fall_capacitance: float
 
 
-def read_tristate(library):
-    cell = library.child("cell", TINV)
+def read_tristate(library, name=TINV):
+    cell = library.child("cell", name)
     pin = cell.child("pin", "Y")
     if pin.attributes.get("three_state") != ["!EN"]:
-        raise RecheckError(f"{TINV} pin Y: three_state is {pin.attributes.get('three_state')}, expected !EN")
+        raise RecheckError(f"{name} pin Y: three_state is {pin.attributes.get('three_state')}, expected !EN")
     timings = [timing for timing in pin.children("timing")
                if timing.attributes.get("related_pin") == ["EN"]
                and timing.attributes.get("timing_type") == ["three_state_disable"]]
     if len(timings) != 1:
-        raise RecheckError(f"{TINV} pin Y: {len(timings)} three_state_disable groups related to EN, expected 1")
+        raise RecheckError(f"{name} pin Y: {len(timings)} three_state_disable groups related to EN, expected 1")
     rise = read_table(timings[0], "cell_rise")
     fall = read_table(timings[0], "cell_fall")
-    where = f"{TINV} pin Y"
+    where = f"{name} pin Y"
     return TristateFigures(rise.values[0][0], fall.values[0][0], rise.index_1[0], fall.index_1[0],
                            number(pin.attribute("capacitance"), f"{where} capacitance"),
                            number(pin.attribute("rise_capacitance"), f"{where} rise_capacitance"),
@@ -858,25 +859,113 @@ def judge_tristate(figures, results, vdd):
     return failures, out
 
 
-def recheck_tristate(library, corner):
-    ports = subckt_ports(corner.netlist, TINV)
-    require_ports(ports, ["Y", "A", "EN", "VDD", "VSS"], TINV)
-    figures = read_tristate(library)
+def recheck_tristate(library, corner, name=TINV):
+    ports = subckt_ports(corner.netlist, name)
+    require_ports(ports, ["Y", "A", "EN", "VDD", "VSS"], name)
+    figures = read_tristate(library, name)
     runs = tristate_runs(figures, corner.vdd)
-    deck = write_deck(corner.folder, TINV, corner, ports, runs, [])
+    deck = write_deck(corner.folder, name, corner, ports, runs, [])
     results = run_ngspice(corner.folder, deck, runs)
     failures, out = judge_tristate(figures, results, corner.vdd)
     return failures, out, []
 
 
+# drive of abwide_tinv_x4 against abwide_tinv_x2
+
+DRIVE_TOLERANCE = 0.2
+DRIVE_EDGES = ("rise", "fall")
+
+
+def drive_slope(library, name):
+    """Output resistance from A to Y, in kohm: the delay's slope over the two largest loads at the first slew."""
+    cell = library.child("cell", name)
+    pin = cell.child("pin", "Y")
+    chosen = [timing for timing in pin.children("timing")
+              if timing.attributes.get("related_pin") == ["A"]
+              and timing.attributes.get("timing_type", ["combinational"]) == ["combinational"]]
+    if len(chosen) != 1:
+        raise RecheckError(f"{name} pin Y: {len(chosen)} combinational groups related to A, expected 1")
+    slopes = {}
+    for edge in DRIVE_EDGES:
+        table = read_table(chosen[0], f"cell_{edge}")
+        if len(table.index_2) < 2:
+            raise RecheckError(f"{name} A to Y cell_{edge} has fewer than two loads")
+        step = table.index_2[-1] - table.index_2[-2]
+        slope = (table.values[0][-1] - table.values[0][-2]) / step
+        if step <= 0 or slope <= 0:
+            raise RecheckError(f"{name} A to Y cell_{edge}: no rising delay over the two largest loads")
+        slopes[edge] = slope
+    return slopes
+
+
+def drive_lines(ports, vdd):
+    """One operating point: each cell enabled, Y held at VDD/2, A set to pull it up (rise) or down (fall).
+
+    ports maps each cell to its subcircuit's port order."""
+    lines = [f"vhalf half 0 dc {vdd / 2:g}", f"ven en 0 dc {vdd:g}", "vlow low 0 dc 0", f"vhigh high 0 dc {vdd:g}"]
+    measures = []
+    for name, order in ports.items():
+        for edge in DRIVE_EDGES:
+            tag = f"{name.split('_')[-1]}_{edge}"
+            nets = {"Y": f"y_{tag}", "A": "low" if edge == "rise" else "high", "EN": "en", "VDD": "vdd", "VSS": "0"}
+            lines += [f"vy_{tag} y_{tag} half dc 0", f"x_{tag} {' '.join(nets[port] for port in order)} {name}"]
+            measures.append((tag, f"i(vy_{tag})"))
+    return lines, measures
+
+
+def judge_drive(slopes, currents):
+    """The Liberty's drive ratio of x4 to x2 against the ratio of their output currents."""
+    failures, figures = [], {}
+    for edge in DRIVE_EDGES:
+        stated = slopes[TINV][edge] / slopes[TINV_X4][edge]
+        small, large = abs(currents[f"x2_{edge}"]), abs(currents[f"x4_{edge}"])
+        if small <= 0:
+            failures.append(f"abwide_tinv_x2 drives no current at VDD/2 ({edge})")
+            continue
+        simulated = large / small
+        figures[f"drive_ratio_{edge}_liberty"] = stated
+        figures[f"drive_ratio_{edge}_ngspice"] = simulated
+        if abs(stated - simulated) > DRIVE_TOLERANCE * simulated:
+            failures.append(f"{edge}: the tables give abwide_tinv_x4 {stated:.2f} times the drive of abwide_tinv_x2, "
+                            f"the output currents at VDD/2 {simulated:.2f} times")
+    return failures, figures
+
+
+def recheck_drive(library, corner):
+    ports = {}
+    for name in (TINV, TINV_X4):
+        ports[name] = subckt_ports(corner.netlist, name)
+        require_ports(ports[name], ["Y", "A", "EN", "VDD", "VSS"], name)
+    slopes = {name: drive_slope(library, name) for name in ports}
+    lines, measures = drive_lines(ports, corner.vdd)
+    folder = corner.folder / "drive"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "drive.sp"
+    deck.write_text("\n".join([
+        f"* drive of {TINV_X4} against {TINV} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vsupply vdd 0 dc {corner.vdd:g}",
+        *lines,
+        ".control", "set num_threads=1", "op",
+        *[f'echo "RESULT drive {tag} $&{probe}"' for tag, probe in measures],
+        "quit", ".endc", ".end",
+    ]) + "\n")
+    results = run_ngspice(folder, deck, [Run("drive", {}, 0.0, [(tag, "") for tag, _ in measures])])["drive"]
+    failures, figures = judge_drive(slopes, results)
+    return failures, figures, []
+
+
 # entry
 
-CHECKS = {TINV: recheck_tristate, **{name: partial(recheck_domino, domino) for name, domino in DOMINOES.items()}}
+CHECKS = {TINV: recheck_tristate, TINV_X4: partial(recheck_tristate, name=TINV_X4), **{name: partial(recheck_domino, domino) for name, domino in DOMINOES.items()}}
 
 
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", choices=sorted(CHECKS))
+    parser.add_argument("--drive", action="store_true",
+                        help="compare the drive ratio of abwide_tinv_x4 to abwide_tinv_x2 with their output currents")
     parser.add_argument("--precharge", action="store_true",
                         help="compare a domino cell's CK to Y fall with a run from the clock stopped high")
     parser.add_argument("--liberty", help="Liberty file, by default build/lib/abwide_CORNER.lib")
@@ -888,7 +977,11 @@ def main(argv=None, environ=None):
         liberty_path = Path(args.liberty) if args.liberty else ROOT / "build" / "lib" / f"abwide_{corner.name}.lib"
         library = read_liberty(liberty_path)
         check_conditions(library, corner.vdd, corner.temp)
-        if args.precharge:
+        if args.drive:
+            if args.cell != TINV_X4:
+                raise RecheckError(f"the drive check is of {TINV_X4}, not {args.cell}")
+            failures, figures, notes = recheck_drive(library, corner)
+        elif args.precharge:
             if args.cell not in DOMINOES:
                 raise RecheckError(f"{args.cell} has no precharge arc")
             failures, figures, notes = recheck_precharge(DOMINOES[args.cell], library, corner)

@@ -55,6 +55,8 @@ every cell, study figure and fault that is not built yet.
 | `benches/range/` | the range benches of both domino cells (evaluation, hold with the clock stopped, precharge), run by `signoff` through `signoff/abwide_range.toml` |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
 | `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate or cannot reach (the split cell's precharge from the clock stopped high), run by it as benches |
+| `benches/buskeep/` | the bus keeper's hold and overdrive benches on a 16-input bus, run by `signoff` |
+| `benches/cells/` | `compare.py`, which writes the table of every cell beside its nearest kit cell from both typical Liberty files |
 | `benches/history/` | `clock_high.py`: a domino cell's CK to Y fall against the time that CK was high before it fell |
 | `benches/study/` | the study bench (UNA, delay, energy and FOM of the 16:1 rivals), run by `signoff` on extracted netlists, and `table.py`, which writes the study table from a run's spec values |
 | `doc/` | template, characterisation, design review, budget |
@@ -63,6 +65,7 @@ every cell, study figure and fault that is not built yet.
 ## Documents
 
 - `doc/template.rst`: the cell template and the rules that set it.
+- `doc/cells.rst`: every cell beside its nearest sg13g2_stdcell cell.
 - `doc/characterisation.rst`: how the Liberty files are made and what their checks mean.
 - `doc/dmux8.rst`: the conventional domino mux, its keeper sizing and its operating range.
 - `doc/smux16.rst`: the split domino mux and its bias cell, with their sizes, sizing runs and operating range.
