@@ -4,9 +4,9 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, and we plan for 55.
 Each stage of ``.ci/run`` prints its own wall time as ``== stage NAME: N s``.
 The times below come from one run of ``.ci/run`` on a clean clone of commit
-ec31905, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
-whole run took 56 minutes 55 seconds (3415 s), within the 60-minute limit
-but 2 minutes over the 55 that we plan for.
+02e5c0d, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``,
+while the rest of the machine stood idle. The whole run took 45 minutes 33
+seconds (2733 s), within the 55 minutes that we plan for.
 
 .. list-table::
    :header-rows: 1
@@ -17,60 +17,56 @@ but 2 minutes over the 55 that we plan for.
      - What it runs now
    * - apt-packages
      - part of 3 min
-     - 1
+     - 0
      - nothing was missing on this machine, so apt-get was not called
    * - python-packages
      - part of 3 min
-     - 23
+     - 25
      - the venv with gdstk and pytest
    * - unit-tests
      - part of 3 min
-     - 89
-     - 709 tests, of which the study bench's run ngspice
+     - 101
+     - 795 tests, of which the study bench's, the characteriser's and the
+       recheck's run ngspice
    * - views
      - 1 min
      - 1
-     - GDS and LEF of the nine cells
+     - GDS and LEF of the sixteen cells
    * - extraction
      - 2 min
-     - 5
-     - ``signoff extract`` on the nine cells
+     - 7
+     - ``signoff extract`` on the sixteen cells
    * - liberty
      - 12 min
-     - 1419
-     - both corners of abwide_inv_x1, abwide_tinv_x2, abwide_dmux8_x1 and
-       abwide_smux16_x1, two workers
+     - 975
+     - both corners of the eleven cells with logic and the two without,
+       two workers
    * - verilog
      - part of 1 min
      - 0
      - specify blocks from the committed typical Liberty
    * - signoff-range
      - part of 23 min
-     - 182
+     - 174
      - the range rows of both domino cells, 60 mismatch samples each
    * - signoff
      - 23 min, with the study's 6
-     - 1695
-     - every check but routed, the recheck, lkref, late-input and study
-       benches, and the seven faults
+     - 1450
+     - every check but routed, the recheck, drive, bus keeper, lkref,
+       late-input and study benches, and the eight faults
 
-The liberty stage took 1419 s here against 965 s in the CI run of commit
-8de0730 on the same machine. Its work grew little: a local run with eight
-workers on the new sizes took 270 s, or about 36 CPU minutes, against 32 CPU
-minutes before. We take most of the difference to be the machine's variation
-between runs, which we did not measure apart. In this run the stage misses
-its 12 minutes by 12 minutes.
-In the signoff stage the spec rows took 1376 s and the seven faults 318 s,
-of which ``keeper_halved`` is new and runs the study's UNA once.
-
-The run of cde2d0f (each leakage state reached by a transient, the
-precharge arc from the clock stopped high) took 3620 s, 60 minutes 20 seconds,
-over the limit: unit tests 78 s, liberty 1434 s, signoff-range 209 s and
-signoff 1875 s. The liberty stage hardly moved (leakage and the shorter
-precharge transients about cancel), while the signoff stage took 180 s more
-than the run of ec31905. During that run the other six cores of the machine
-ran a characterisation and a full ``signoff run`` of the next change, and we
-did not measure how much that slowed the two CI cores.
+The liberty stage took 975 s against 1434 s in the run of cde2d0f, although
+it now characterises seven more cells. The domino cells' delay tables are
+shared within each group of pins (see below), which took about 15 % off the
+stage's CPU time in the local runs, and during the run of cde2d0f the other
+six cores of the machine ran a characterisation and a full ``signoff run`` of
+this change, which the run of 02e5c0d did not have. The same load is the
+likeliest reason why cde2d0f took 3620 s, over the limit (unit tests 78 s,
+liberty 1434 s, signoff-range 209 s, signoff 1875 s). We did not measure the
+effect of that load apart. In the signoff stage the abutment of sixteen cells
+took 142 s, the arcs 904 s and the spec rows 1159 s, and the eight faults
+288 s, of which ``buskeep_doubled`` is new and runs the overdrive bench
+twice.
 
 The range rows take a configuration of their own. Of their 132 runs, 120 are
 mismatch samples, one transient of 24 ns (conventional cell) or 12 ns (split
