@@ -68,6 +68,15 @@ took 142 s, the arcs 904 s and the spec rows 1159 s, and the eight faults
 288 s, of which ``buskeep_doubled`` is new and runs the overdrive bench
 twice.
 
+A second run, on a clean clone of b3bd8d7, which differs from 02e5c0d only
+in this document, took 3784 s, 63 minutes, over the limit: unit tests 102 s,
+liberty 1076 s, signoff-range 220 s and signoff 2354 s. The rest of the
+machine stood idle in both runs. Every check of the signoff stage took about
+half as long again (arcs 1377 s against 904 s, spec rows 1926 s against
+1159 s), and we have not found why. Two runs of the same work on this machine
+thus differ by about 40 %, so CI has no margin against the limit and its
+signoff stage must shrink.
+
 The range rows take a configuration of their own. Of their 132 runs, 120 are
 mismatch samples, one transient of 24 ns (conventional cell) or 12 ns (split
 cell) each, and every one of the split cell's 60 samples runs to its end,
