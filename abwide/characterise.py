@@ -503,8 +503,8 @@ class CellCorner:
                 raise CharacteriseError(f"{self.cell.name}: no legal state for leakage when {when!r}")
             groups.append((when, list(range(len(states), len(states) + len(found)))))
             states += found
-        reached = self._reach(states)
         checked = self._checked_nets(states)
+        reached = self._reach(states, checked)
         lines = []
         for index, state in enumerate(states):
             lines += self._leakage_instance(index, state, reach=False)
@@ -550,9 +550,10 @@ class CellCorner:
         """For each state, the output and internal nets with a known level: output pins by name, nets in xdut."""
         checked = []
         for state in states:
-            known = {**state, **self.library.outputs(state)}
+            outputs = self.library.outputs(state)
+            known = {**state, **outputs}
             nets = {}
-            for pin, value in self.library.outputs(state).items():
+            for pin, value in outputs.items():
                 disabled = self.library.disabled.get(pin)
                 if disabled is None or not disabled(state):
                     nets[pin.lower()] = value
@@ -561,8 +562,10 @@ class CellCorner:
             checked.append(nets)
         return checked
 
-    def _reach(self, states):
-        """Node levels at the end of a transient that brings each state in, checked against its logic."""
+    def _reach(self, states, checked):
+        """Node levels at the end of a transient that brings each state in, checked against its logic.
+
+        checked holds each state's nets with a known level, as _checked_nets gives them."""
         lines = []
         for index, state in enumerate(states):
             lines += self._leakage_instance(index, state, reach=True)
@@ -571,7 +574,7 @@ class CellCorner:
         folder = self.folder / "leakage_reach"
         ngspice.run(folder, self._leakage_deck("leakage states", lines, control))
         reached = ngspice.final_point(folder / REACHED)
-        for index, (state, nets) in enumerate(zip(states, self._checked_nets(states))):
+        for index, (state, nets) in enumerate(zip(states, checked)):
             for net, value in nets.items():
                 name = f"v(x{index}.{net})"
                 if name not in reached:

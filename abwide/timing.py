@@ -53,8 +53,6 @@ def _onehot_terms(count):
     return " | ".join(f"S{i}&D{i}" for i in range(count))
 
 
-_AOMUX = " | ".join(f"S{i}&D{i}" for i in range(4))
-
 CELLS = {
     "abwide_inv_x1": Cell("abwide_inv_x1", ("A",), {"Y": "!A"}, LOADS_X1, leakage=("A", "!A")),
     "abwide_buf_x4": Cell("abwide_buf_x4", ("A",), {"Y": "A"}, LOADS_X4, leakage=("A", "!A")),
@@ -62,8 +60,8 @@ CELLS = {
         "abwide_or2_x1", ("A", "B"), {"Y": "A | B"}, LOADS_X1, leakage=("!A&!B", "A&!B", "!A&B", "A&B"),
     ),
     "abwide_aomux4_x1": Cell(
-        "abwide_aomux4_x1", (*(f"S{i}" for i in range(4)), *(f"D{i}" for i in range(4))), {"Y": _AOMUX},
-        LOADS_X1, leakage=(f"!({_AOMUX})", _AOMUX),
+        "abwide_aomux4_x1", (*(f"S{i}" for i in range(4)), *(f"D{i}" for i in range(4))), {"Y": _onehot_terms(4)},
+        LOADS_X1, leakage=(f"!({_onehot_terms(4)})", _onehot_terms(4)),
     ),
     # no inputs: one leakage figure, and the output's function is a constant
     "abwide_tiehi": Cell("abwide_tiehi", (), {"Y": "1"}, LOADS_X1, leakage=("",)),

@@ -484,7 +484,8 @@ def test_leakage_state_that_only_a_transient_reaches(tmp_path):
     cell = timing.Cell("coupled_probe", ("CK", "B"), {"Y": "CK & B"}, (0.001,), leakage=("CK & B",))
     library = timing.Library(cell, clock="CK")
     corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / "coupled_probe.spice", runs=tmp_path)
-    reached = corner._reach([{"CK": 1, "B": 1}])
+    states = [{"CK": 1, "B": 1}]
+    reached = corner._reach(states, corner._checked_nets(states))
     assert reached["v(x0.y)"] == pytest.approx(TYPICAL.vdd, abs=0.01)
     with pytest.raises(characterise.CharacteriseError, match="operating point moved y"):
         corner.leakage()
