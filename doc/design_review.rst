@@ -7,14 +7,13 @@ budget. The table lists each finding from the document "Design review of the
 plan" with its failing case, its severity, the fix now in "abwide
 architecture" and the test or run that covers it.
 
-So far the library holds the template, the rule table and the cells
-abwide_inv_x1, abwide_tap, abwide_fill_x1, abwide_fill_x2, abwide_fill_x4,
-abwide_tinv_x2, abwide_dmux8_x1, abwide_smux16_x1 and abwide_lkref. Signoff checks them for DRC, LVS and
-abutment, and their Liberty at both sign-off corners is re-simulated by its
-logic, liberty and arcs checks. The study bench compares the two domino
-rivals and the kit's mux4 tree. A key such as ``open/slice/block`` is a row
-of the signoff pending list, which CI prints until that part is built and
-passes.
+So far the library holds the template, the rule table and every row cell of
+the plan. Signoff checks them for DRC, LVS and abutment, their Liberty at both
+sign-off corners is re-simulated by its logic, liberty and arcs checks, and
+its routed check runs DRC and LVS on the 16-bit slice placed and routed from
+them. The study bench compares the two domino rivals and the kit's mux4 tree.
+A key such as ``open/slice/comparison`` is a row of the signoff pending list,
+which CI prints until that part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +45,10 @@ passes.
        Signoff simulates none of these checks, so ``recheck_dmux8`` stands in
        and ``tool/arcs/domino_constraints`` stays open. The extracted runs
        with D0 falling after Y has risen are the benches ``dmux8_d0_fall``
-       and ``smux16_d0_fall``, which miss at the slow corner (pending rows),
-       and OpenSTA on the slice comes with ``open/slice/block``.
+       and ``smux16_d0_fall``, which miss at the slow corner (pending rows).
+       OpenSTA on the routed slice times the hold checks of the domino cells
+       against the falling CK edge (the slice document); timing of the slice
+       as a block is ``open/slice/comparison``.
    * - F2. Half keeper stronger than M1 at the cold slow condition
      - At ss, 1.2 V, -40 C a minimum-size MKD with its gate low carries
        33.8 uA with DYN at VDD/2, while a 1 um M1 with its gate at the A level
@@ -75,11 +76,13 @@ passes.
      - Medium
      - VBK is centred on the Metal2 track at y = 4.41 um. In a cell that
        carries VBK no signal pin may depend on a Via1 at that track.
-     - Partly covered. VBK is the Metal2 track at y = 4.41 um in
+     - Covered. VBK is the Metal2 track at y = 4.41 um in
        abwide_smux16_x1 and abwide_lkref, every signal pin has a track crossing at
        least 0.455 um from it, and the kit's DRC passes on both cells alone and
-       abutted with every row cell. DRC of the routed slice with a power strap
-       crossing an smux16 is ``open/slice/block``.
+       abutted with every row cell. In the routed ``mixed`` slice the
+       TopMetal1 straps and their via stacks cross all four abwide_smux16_x1
+       and the abwide_lkref, and the kit's DRC finds nothing in the block
+       (signoff's routed check).
    * - F4. Latch-up ties at row ends and in wide cells
      - As reported, a tapless cell checked alone fails LU.b (N+ Activ more
        than 20 um from a substrate tie). That case does not arise, because
@@ -92,10 +95,11 @@ passes.
      - The flow gives tapcell half the 36 um pitch and uses abwide_tap as its
        end cap. A cell wider than 36 um carries its own tie column.
      - Partly covered now. abwide_tap is the library's tap, and the drc check
-       of signoff places each row cell between two taps. DRC of the routed
-       slice with no LU.b marker is ``open/slice/block``. DRC of
-       abwide_smux32_x1 and abwide_smux64_x1 follows when those cells are
-       drawn.
+       of signoff places each row cell between two taps. The slice's flow runs
+       ``tapcell -distance 18`` with abwide_tap as end cap, and the kit's DRC
+       of the routed ``mixed`` slice, LU.b among its rules, finds nothing.
+       DRC of abwide_smux32_x1 and abwide_smux64_x1 follows when those cells
+       are drawn.
    * - F5. UNA measured through the input drivers
      - With two abwide_inv_x1 in front of every input, a 0.38 V pulse leaves
        the cell pin within tens of mV of 0 V. Only pulses near the driver's

@@ -36,8 +36,16 @@ Row and site
      - template
 
 Every signal pin is Metal1 and covers at least one crossing of a horizontal and
-a vertical track, so the router can drop a Via1 on it without a jog. The test
-``tests/test_template.py`` checks this for every cell.
+a vertical track, so the router can drop a Via1 on it without a jog. The Metal1
+under that Via1 is larger than a narrow pin: V1.a with V1.c on two sides and
+V1.c1 on the other two, 0.21 by 0.29 um in either direction. At one crossing of
+every pin that landing must keep M1.b (0.18 um) from all Metal1 of other nets.
+The first routed slice showed why: the 0.16 um A pin of ``abwide_inv_x1`` sat
+exactly M1.b from the output bar, so a landing on its track came 0.155 um from
+Y, and OpenROAD's detailed router found no access point on two of its four
+instances. The output bar now stands 0.025 um further out, and the D1 contact
+of ``abwide_aomux4_x1`` 0.045 um further right for its S1 pin. The test
+``tests/test_template.py`` checks the crossing and the landing for every cell.
 
 Rails and cell sides
 --------------------

@@ -3,8 +3,10 @@ import pytest
 from abwide import template
 from abwide.build import CELLS
 from abwide.rules import RULES
+from abwide.draw import Cell
 from abwide.template import (
     HEIGHT, NWELL_Y, SITE_WIDTH, TAP_PITCH, VBK_KEEPOUT, VBK_WIDTH, VBK_Y, VDD_Y, VSS_Y, crossings, hplace, vplace,
+    via_landings,
 )
 
 BUILT = {name: make() for name, make in CELLS.items()}
@@ -57,6 +59,44 @@ def test_pins_reach_tracks(name):
             assert any(box[1] < rail < box[3] and box[2] - box[0] == pytest.approx(cell.width) for box in boxes)
         else:
             assert any(crossings(box) for box in boxes), f"{name} pin {net} covers no track crossing"
+
+
+@pytest.mark.parametrize("name", sorted(BUILT))
+def test_pins_take_a_via_on_track(name):
+    cell = BUILT[name]
+    for net in cell.pins:
+        if net not in ("VDD", "VSS", "VBK"):
+            assert via_landings(cell, net), f"{name} pin {net} has no track crossing where a Via1 lands"
+
+
+def _probe(neighbour_gap, neighbour_net="Y", touching=False):
+    """A pin 0.16 wide on track crossing (0.72, 2.31) and a Metal1 bar to its right."""
+    cell = Cell("probe", sites=4)
+    x, y = vplace(1), hplace(5)
+    pin = cell.metal(x - 0.08, y - 0.3, x + 0.08, y + 0.3, "A")
+    cell.pin("A", pin, "INPUT")
+    pad_edge = x + RULES["V1.a"] / 2 + RULES["V1.c"]
+    left = pin[2] if touching else pad_edge + neighbour_gap
+    cell.metal(left, y - 1, left + 0.3, y + 1, neighbour_net)
+    return cell
+
+
+def test_landing_just_clear_and_just_short():
+    assert via_landings(_probe(RULES["M1.b"]), "A") == [(vplace(1), hplace(5))]
+    assert via_landings(_probe(RULES["M1.b"] - 0.005), "A") == []
+
+
+def test_landing_ignores_metal_of_the_pin():
+    assert via_landings(_probe(0, neighbour_net="", touching=True), "A") == [(vplace(1), hplace(5))]
+
+
+def test_landing_off_the_vbk_tracks():
+    cell = Cell("probe", sites=4)
+    box = cell.metal(vplace(1) - 0.08, hplace(9) - 0.1, vplace(1) + 0.08, hplace(9) + 0.1, "A")
+    cell.pin("A", box, "INPUT")
+    assert via_landings(cell, "A") == [(vplace(1), hplace(9))]
+    cell.pin("VBK", (0, VBK_Y - 0.1, cell.width, VBK_Y + 0.1), "INPUT", layer="Metal2")
+    assert via_landings(cell, "A") == []
 
 
 def test_signal_metal_clears_cell_sides():

@@ -3,8 +3,8 @@
 import math
 
 from ..draw import (
-    COLUMN_END, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_WIDTH, NARROW_TO_COLUMN, POLY_PAD, TO_GATE, Cell,
-    channel, column, column_to, frame, gate, poly_pad, row, to_rail,
+    COLUMN_END, CONTACT, EDGE_TO_COLUMN, GATE_LENGTH, M1_END, M1_WIDTH, NARROW_TO_COLUMN, POLY_PAD, TO_GATE,
+    VIA_PAD_X, Cell, channel, column, column_to, frame, gate, poly_pad, row, to_rail,
 )
 from ..rules import RULES as R
 from ..template import (
@@ -170,9 +170,12 @@ def aomux(name="abwide_aomux4_x1"):
     cell.pin("Y", y_line, "OUTPUT")
 
     # input pins: outer gates in the gap, inner gates above the PMOS
+    # The S1 track lies right of its gate. We shift the D1 contact and poly pad right
+    # of the D1 gate to keep M1.b between D1 and a router's Via1 landing on that track.
+    d1_contact = snap(max(d1, nearest_track(s1) + VIA_PAD_X / 2 + R["M1.b"] + CONTACT / 2))
     pins = [
         ("S0", s0, gap_y, 1), ("D0", d0, gap_y, -1), ("D2", d2, gap_y, 1), ("S2", s2, gap_y, 1),
-        ("S1", s1, top_y, -1), ("D1", d1, top_y, 1), ("D3", d3, top_y, -1), ("S3", s3, top_y, 1),
+        ("S1", s1, top_y, -1), ("D1", d1_contact, top_y, 1), ("D3", d3, top_y, -1), ("S3", s3, top_y, 1),
     ]
     tracks = [nearest_track(x) for _, x, _, _ in pins] + [y_x]
     if len(set(tracks)) != len(tracks):

@@ -13,9 +13,9 @@ def inv(name="abwide_inv_x1", nmos=0.72, pmos=1.08):
     a_y = hplace(5)
     n_top = min(NMOS_TOP, a_y - R["Cnt.a"] / 2 - R["Cnt.e"])
     p_bottom = max(PMOS_BOTTOM, a_y + R["Cnt.a"] / 2 + R["Cnt.e"])
-    # the drain column leaves M1.b between the output bar and the A landing
+    # the drain column leaves M1.b between the output bar and a router's Via1 landing on A
     left = R["Act.b"] / 2
-    y_x = vplace(1) + M1_WIDTH + R["M1.b"]
+    y_x = vplace(1) + (R["V1.a"] + 2 * R["V1.c"]) / 2 + R["M1.b"] + M1_WIDTH / 2
     nstrip = strip(cell, [("c", "VSS"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, n_top - nmos, nmos)
     pstrip = strip(cell, [("c", "VDD"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, p_bottom, pmos)
     to_rail(cell, nstrip, "VSS")

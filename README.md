@@ -12,14 +12,18 @@ template, from rule values that are read out of the kit's KLayout DRC deck.
 
 Two commands, run from the project's root:
 
-    make          # builds every view that exists so far: GDS, LEF, extracted netlists, Liberty, Verilog
+    make          # builds every view, then places and routes the 16-bit slice in OpenROAD
     make test     # unit tests, then signoff run on signoff/abwide_range.toml and signoff/abwide.toml
 
 `make` creates a Python venv in `build/venv` with gdstk and pytest, draws the
 cells, has `signoff extract` write their netlists and characterises them in
 ngspice at both sign-off corners, with one worker a core (`JOBS=N` sets
-another count). The machine must provide `signoff`, Magic, Netgen, KLayout,
-ngspice and Icarus Verilog, and `PDK_ROOT` must hold the `ihp-sg13g2` kit.
+another count). It then writes the OpenROAD platform `build/platform/abwide`
+and routes the slice of `rtl/onehot_slice.v` in two variants through
+OpenROAD-flow-scripts. The machine must provide `signoff`, Magic, Netgen,
+KLayout, ngspice, Icarus Verilog, Yosys and OpenROAD, `PDK_ROOT` must hold the
+`ihp-sg13g2` kit and `FLOW_HOME` must point at OpenROAD-flow-scripts' `flow`
+folder.
 `.ci/run` installs the Debian and Python packages that it can and stops with a
 message when a tool is missing.
 
@@ -51,6 +55,10 @@ every cell, study figure and fault that is not built yet.
 | `cells/NAME.cdl` | hand-written schematics that LVS compares against |
 | `verilog/NAME.v` | Verilog models, whose specify blocks are generated |
 | `lef/`, `lib/` | committed LEF and Liberty, compared with the rebuilt ones by `signoff` (`make views` refreshes them and the specify blocks) |
+| `abwide/platform.py` | writes the ORFS platform `build/platform/abwide` from `flow/platform`, our views and the kit's technology LEF (`make platform`) |
+| `rtl/onehot_slice.v` | the 16-bit 16:1 one-hot slice |
+| `flow/platform/` | the platform's config.mk and its Tcl steps (tracks, taps, power grid, routing layers) |
+| `flow/slice/` | the slice's ORFS configuration and SDC, the Yosys script and techmaps of the variants `mixed` and `split`, and `report.tcl` for its figures |
 | `benches/sizing/` | sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1 and `smux16.py` for abwide_smux16_x1 and abwide_lkref on schematics, `band.py` for the size sweep of both on extracted cells over the study and range conditions, and the range grid) |
 | `benches/range/` | the range benches of both domino cells (evaluation, hold with the clock stopped, precharge), run by `signoff` through `signoff/abwide_range.toml` |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
@@ -71,4 +79,5 @@ every cell, study figure and fault that is not built yet.
 - `doc/smux16.rst`: the split domino mux and its bias cell, with their sizes, sizing runs and operating range.
 - `doc/study.rst`: the 16:1 rivals compared at equal robustness, with the kit's mux4 tree beside them.
 - `doc/design_review.rst`: the findings of the plan's review and what covers them.
+- `doc/slice.rst`: the routed slice, its platform and its figures.
 - `doc/budget.rst`: the measured CI stage times.
