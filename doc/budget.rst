@@ -4,9 +4,10 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores, and we plan for 55.
 Each stage of ``.ci/run`` prints its own wall time as ``== stage NAME: N s``.
 The times below come from one run of ``.ci/run`` on a clean clone of commit
-02e5c0d, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``,
-while the rest of the machine stood idle. The whole run took 45 minutes 33
-seconds (2733 s), within the 55 minutes that we plan for.
+9dc075c, with an empty HOME and limited to 2 cores by ``taskset -c 2,3``. The
+rest of the machine stood nearly idle (short OpenSTA queries and a few reads
+of the results). The whole run took 61 minutes 5 seconds (3665 s), over the
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -21,70 +22,68 @@ seconds (2733 s), within the 55 minutes that we plan for.
      - nothing was missing on this machine, so apt-get was not called
    * - python-packages
      - part of 3 min
-     - 25
+     - 19
      - the venv with gdstk and pytest
    * - unit-tests
      - part of 3 min
-     - 101
-     - 795 tests, of which the study bench's, the characteriser's and the
+     - 88
+     - 861 tests, of which the study bench's, the characteriser's and the
        recheck's run ngspice
    * - views
      - 1 min
-     - 1
+     - 0
      - GDS and LEF of the sixteen cells
    * - extraction
      - 2 min
-     - 7
+     - 8
      - ``signoff extract`` on the sixteen cells
    * - liberty
      - 12 min
-     - 975
+     - 859
      - both corners of the eleven cells with logic and the two without,
        two workers
    * - verilog
      - part of 1 min
      - 0
      - specify blocks from the committed typical Liberty
+   * - slice-mixed, slice-split
+     - 8 min
+     - 175 and 246
+     - ORFS on the two variants of the slice, one after the other, with two
+       threads each. Yosys, the figures, the second OpenSTA run and the
+       testbench on the routed netlist add a few seconds
    * - signoff-range
      - part of 23 min
-     - 174
+     - 201
      - the range rows of both domino cells, 60 mismatch samples each
    * - signoff
      - 23 min, with the study's 6
-     - 1450
-     - every check but routed, the recheck, drive, bus keeper, lkref,
+     - 2065
+     - every check, routed included, the recheck, drive, bus keeper, lkref,
        late-input and study benches, and the eight faults
 
-The liberty stage took 975 s against 1434 s in the run of cde2d0f, although
-it now characterises seven more cells. The domino cells' delay tables are
-shared within each group of pins (see below), which took about 15 % off the
-stage's CPU time in the local runs, and during the run of cde2d0f the other
-six cores of the machine ran a characterisation and a full ``signoff run`` of
-this change, which the run of 02e5c0d did not have. The same load is the
-likeliest reason why cde2d0f took 3620 s, over the limit (unit tests 78 s,
-liberty 1434 s, signoff-range 209 s, signoff 1875 s). We did not measure the
-effect of that load apart. In the signoff stage the abutment of sixteen cells
-took 142 s, the arcs 904 s and the spec rows 1159 s, and the eight faults
-288 s, of which ``buskeep_doubled`` is new and runs the overdrive bench
-twice.
+The slice stays within its 8 minutes (421 s for both variants). Of the split
+variant's 246 s, the detailed router took about 134 s and the final report
+about 49 s, most of it OpenROAD's IR drop analysis, which needs the power of
+every instance and takes about 3 s for one abwide_smux16_x1. The flow no
+longer runs that analysis after this run (``flow/platform/config.mk``);
+signoff's block checks are to judge IR drop.
 
-A second run, on a clean clone of b3bd8d7, which differs from 02e5c0d only
-in this document, took 3784 s, 63 minutes, over the limit: unit tests 102 s,
-liberty 1076 s, signoff-range 220 s and signoff 2354 s. The rest of the
-machine stood idle in both runs. Every check of the signoff stage took about
-half as long again (arcs 1377 s against 904 s, spec rows 1926 s against
-1159 s), and we have not found why. Two runs of the same work on this machine
-thus differ by about 40 %, so CI has no margin against the limit and its
-signoff stage must shrink.
+The run is over the limit because the signoff stage took 2065 s against
+1450 s in the run of 02e5c0d: arcs 1365 s against 904 s and spec 1754 s
+against 1159 s, for the same rows. The routed check took 190 s beside them.
+The same work differed by about 40 % between two quiet runs before (02e5c0d
+and b3bd8d7, 2733 s and 3784 s), and this run lies between them, so CI on
+this machine still has no margin against the limit, and its signoff stage
+must shrink. The CI record of the previous landing gives 1330 s on its
+machine.
 
 The range rows take a configuration of their own. Of their 132 runs, 120 are
 mismatch samples, one transient of 24 ns (conventional cell) or 12 ns (split
 cell) each, and every one of the split cell's 60 samples runs to its end,
 because none evaluates. The study has no
 stage of its own, because ``signoff run`` runs its benches among the other
-spec rows. The slice stage does not exist yet, so its budget line (8
-minutes) is not measured, and routed stops at once because there is no
-routed block.
+spec rows.
 
 Liberty stage
 -------------

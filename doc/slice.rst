@@ -161,11 +161,11 @@ test checks it on the mapped netlist.
 Results
 -------
 
-The figures below come from ``make slice`` on the tree that became commit
-1a0e0a5, on four cores of the development machine, with ORFS's own
-parasitic extraction (``6_final.spef``). Cell area is the logic, without taps
-and fill; utilisation counts the taps. Slack is the worst over all paths,
-setup and hold.
+The figures below come from the slice stage of the CI run of commit 9dc075c
+(a clean clone, 2 cores), with ORFS's own parasitic extraction
+(``6_final.spef``). Cell area is the logic, without taps and fill, and
+utilisation counts the taps. Slack is the worst over all paths, setup and
+hold.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ setup and hold.
      - mixed
      - split
    * - instances (with taps and fill)
-     - 576
+     - 575
      - 398
    * - cell area (um\ :sup:`2`)
      - 3856.2
@@ -189,30 +189,36 @@ setup and hold.
      - 0.601
      - 0.589
    * - wire length (um)
-     - 14855
+     - 14878
      - 16986
    * - worst setup slack, typ_1p20V_25C (ns)
-     - 0.049
+     - 0.047
      - -0.015
    * - worst hold slack, typ_1p20V_25C (ns)
      - 0.033
      - 0.248
    * - worst setup slack, slow_1p08V_125C (ns)
-     - -0.499
+     - -0.508
      - -0.600
    * - worst hold slack, slow_1p08V_125C (ns)
      - -0.034
      - 0.197
 
-The worst setup path of both variants runs from the rising CK edge through
-the clock buffer, the clock tree and an abwide_smux16_x1 to Y. At
-slow_1p08V_125C it arrives 1.299 ns (mixed, Y[2]) after the edge against the
-0.8 ns that the falling edge leaves. The split cell alone takes about 0.87 ns
-there in the study (the pending row ``abwide:spec:smux16_tp_signoff``), and the
-clock tree adds about 0.4 ns before it. In ``split`` sixteen cells share the
-clock net and the path misses by 15 ps even at the typical corner.
+The split variant's cell area is sixteen abwide_smux16_x1 (171.8 um\ :sup:`2`
+each), one abwide_lkref (150.0) and nineteen abwide_buf_x4 (16.9 each), the
+seventeen of the netlist and two that clock tree synthesis added: 3219.9
+um\ :sup:`2` by hand.
 
-The worst hold path of ``mixed`` at the slow corner is D0[6] into an
+The worst setup path of both variants runs from the rising CK edge through
+the clock buffer, the clock tree and an abwide_smux16_x1 to Y. In ``mixed`` at
+slow_1p08V_125C the two abwide_buf_x4 take 0.303 ns and the split cell 1.004 ns
+with 15 fF on Y, so Y[3] arrives 1.308 ns after the edge against the 0.8 ns
+that the falling edge leaves. The split cell alone takes about 0.87 ns there
+with its lighter load in the study (the pending row
+``abwide:spec:smux16_tp_signoff``). In ``split`` sixteen cells share the clock
+net and the path misses by 15 ps even at the typical corner.
+
+The worst hold path of ``mixed`` at the slow corner is D7[6] into an
 abwide_dmux8_x1, whose hold check is taken against the falling CK edge: the
 input is launched at the ideal falling edge plus 0.2 ns, while CK reaches the
 cell 0.498 ns late through the tree. A real read path launches its selects

@@ -49,6 +49,7 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 export KLAYOUT_DRC_FILE =
 export KLAYOUT_LVS_FILE =
 
-export PWR_NETS_VOLTAGES ?= VDD 1.2
-export GND_NETS_VOLTAGES ?= VSS 0.0
-export IR_DROP_LAYER ?= Metal1
+# No IR drop analysis in the flow: it needs the power of every instance, and
+# OpenSTA takes about 3 s for that of one abwide_smux16_x1.
+export PWR_NETS_VOLTAGES ?=
+export GND_NETS_VOLTAGES ?=

@@ -19,6 +19,6 @@ export PLACE_DENSITY = 0.60
 export DONT_BUFFER_PORTS = 1
 
 # OpenSTA takes about 3 s to report the power of one abwide_smux16_x1, and the
-# flow reports it at every stage, so only the final figures are reported, by
-# flow/slice/report.tcl.
+# flow reports it at every stage, so the figures come from flow/slice/report.tcl
+# instead.
 export SKIP_REPORT_METRICS = 1
