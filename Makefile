@@ -12,7 +12,6 @@ CONFIG := signoff/abwide.toml signoff/abwide.limits.toml
 CHARACTERISER := abwide/characterise.py abwide/ngspice.py abwide/stimulus.py abwide/timing.py \
 	abwide/logic.py abwide/liberty.py
 
-FLOW_HOME ?= /opt/orfs/flow
 SLICE_VARIANTS := mixed split
 PLATFORM := build/platform/abwide
 
@@ -72,6 +71,7 @@ build/slice/%/onehot_slice.v: rtl/onehot_slice.v flow/slice/synth.tcl flow/slice
 build/slice/%/.routed: build/slice/%/onehot_slice.v $(PLATFORM)/.written flow/slice/preserve.tcl flow/slice/report.tcl \
 		flow/slice/sta.tcl flow/slice/figures.py \
 		flow/slice/config.mk flow/slice/constraint.sdc | $(VENV)/.installed
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	rm -rf build/slice/$*/results build/slice/$*/objects build/slice/$*/logs build/slice/$*/reports
 	@$(STAGE) slice-$* sh -c '$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/slice/config.mk \
 		ABWIDE_ROOT=$(CURDIR) SLICE_VARIANT=$* WORK_HOME=$(CURDIR)/build/slice/$* NUM_CORES=$(JOBS) \

@@ -10,11 +10,12 @@ from abwide import platform
 from abwide.build import CELLS, build
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+FLOW_HOME = os.environ.get("FLOW_HOME", "")
 
 
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
+    assert FLOW_HOME, "FLOW_HOME is not set"
     folder = tmp_path_factory.mktemp("views")
     build(sorted(CELLS), folder / "gds", folder / "lef")
     return folder
@@ -84,5 +85,5 @@ def test_technology_without_map_fails(tmp_path):
 
 def test_unset_kit_fails(monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert platform.main(["--out", "unused", "--flow-home", str(FLOW_HOME)]) == 1
+    assert platform.main(["--out", "unused", "--flow-home", "unused"]) == 1
     assert "PDK_ROOT" in capsys.readouterr().err
