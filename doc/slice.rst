@@ -114,7 +114,7 @@ therefore has a whole cycle, and a domino bit has the 0.8 ns from the rising
 CK edge. The ports have no buffers (``DONT_BUFFER_PORTS``), because inside a
 cache the slice takes its data straight from the sense amplifiers.
 
-Three flow settings are ours and not ORFS's defaults:
+Four flow settings are ours and not ORFS's defaults:
 
 - ``flow/slice/preserve.tcl`` marks the three-state inverters, the bus keepers
   and the select and clock buffers dont_touch before floorplanning.
@@ -128,6 +128,9 @@ Three flow settings are ours and not ORFS's defaults:
 - ``SKIP_REPORT_METRICS``: OpenSTA takes about 3 s to report the power of one
   abwide_smux16_x1, and ORFS reports it at every stage. The split variant
   spent about a minute a stage there.
+- No IR drop analysis in the final report (``PWR_NETS_VOLTAGES`` and
+  ``GND_NETS_VOLTAGES`` empty in the platform), because it needs the same
+  power figures. IR drop is for the block checks.
 - The Metal1 rails stop at the core edge. At the ring their via stacks came
   within Metal3 spacing of the input pins on the die edge, and the detailed
   router never cleared those six markers.
@@ -145,7 +148,9 @@ in the ``slice`` target of the Makefile:
 - The routed netlist (``6_final.v``) runs the slice's testbench
   (``tests/cases/slice/tb_slice.v``) again with the cell models: 400 cycles,
   exactly one select high in each, Y compared before each falling CK edge.
-  This is what caught the removed tri-state drivers.
+  It came after the first run, in which the flow had removed the tri-state
+  drivers and the routed check still passed LVS; only its count of the cells
+  in use showed that abwide_tinv_x4 was gone.
 - ``flow/slice/figures.py`` recounts the cell, tap and fill areas from the
   routed DEF and the LEF sizes, compares the wire length with the detailed
   router's own total, asks that the worst slacks of ``report.tcl`` agree
