@@ -63,8 +63,8 @@ limit.
        late-input and study benches, and the eight faults
 
 The slice stays within its 8 minutes (421 s for both variants). Of the split
-variant's 246 s, the detailed router took about 134 s and the final report
-about 49 s, most of it OpenROAD's IR drop analysis, which needs the power of
+variant's 246 s, the detailed router took 137 s and the final report
+53 s, most of it OpenROAD's IR drop analysis, which needs the power of
 every instance and takes about 3 s for one abwide_smux16_x1. The flow no
 longer runs that analysis after this run (``flow/platform/config.mk``);
 signoff's block checks are to judge IR drop.
