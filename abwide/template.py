@@ -38,6 +38,7 @@ VBK_WIDTH = 0.20
 # A router's Via1 on a pin puts a Metal2 landing V1.a plus two endcaps tall over it.
 # The kit's Via1 cells draw the same endcap on Metal2 as V1.c1 asks of Metal1.
 VIA1_LANDING = RULES["V1.a"] + 2 * RULES["V1.c1"]
+VIA1_LANDING_SHORT = RULES["V1.a"] + 2 * RULES["V1.c"]
 VBK_KEEPOUT = VBK_WIDTH / 2 + RULES["Mn.b"] + VIA1_LANDING / 2
 
 # tap pitch in a row; LU.b allows 2 LU.b, and the 4 um left over covers the tie width and rounding to sites
@@ -94,8 +95,7 @@ def via_landings(cell, net):
                 grown = True
     others = [box for box in metal if box not in own]
 
-    long_side = RULES["V1.a"] + 2 * RULES["V1.c1"]
-    short_side = RULES["V1.a"] + 2 * RULES["V1.c"]
+    long_side, short_side = VIA1_LANDING, VIA1_LANDING_SHORT
     margin = RULES["M1.b"] / 2
     bias = "VBK" in cell.pins
     found = []

@@ -2,7 +2,7 @@
 
 from ..draw import COLUMN_END, M1_WIDTH, Cell, contact, contact_row, frame, gate, poly_contact, strip, to_rail
 from ..rules import RULES as R
-from ..template import NMOS_TOP, PMOS_BOTTOM, TIE_HEIGHT, VDD_Y, VSS_Y, hplace, vplace
+from ..template import NMOS_TOP, PMOS_BOTTOM, TIE_HEIGHT, VDD_Y, VIA1_LANDING_SHORT, VSS_Y, hplace, vplace
 
 
 def inv(name="abwide_inv_x1", nmos=0.72, pmos=1.08):
@@ -15,7 +15,7 @@ def inv(name="abwide_inv_x1", nmos=0.72, pmos=1.08):
     p_bottom = max(PMOS_BOTTOM, a_y + R["Cnt.a"] / 2 + R["Cnt.e"])
     # the drain column leaves M1.b between the output bar and a router's Via1 landing on A
     left = R["Act.b"] / 2
-    y_x = vplace(1) + (R["V1.a"] + 2 * R["V1.c"]) / 2 + R["M1.b"] + M1_WIDTH / 2
+    y_x = vplace(1) + VIA1_LANDING_SHORT / 2 + R["M1.b"] + M1_WIDTH / 2
     nstrip = strip(cell, [("c", "VSS"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, n_top - nmos, nmos)
     pstrip = strip(cell, [("c", "VDD"), ("g", "A", vplace(1)), ("c", "Y", y_x)], left, p_bottom, pmos)
     to_rail(cell, nstrip, "VSS")

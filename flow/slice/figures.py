@@ -98,10 +98,10 @@ def check(folder, lef):
     variant = folder.name
     results = folder / "results/abwide/onehot_slice" / variant
     reports = {corner: read_report(folder / f"report_{corner}.log") for corner in CORNERS}
-    first, second = (reports[corner] for corner in CORNERS)
+    first, slow = (reports[corner] for corner in CORNERS)
     for name in FIGURES:
-        if not name.startswith("worst_") and first[name] != second[name]:
-            raise FigureError(f"{name} differs between the corners: {first[name]} and {second[name]}")
+        if not name.startswith("worst_") and first[name] != slow[name]:
+            raise FigureError(f"{name} differs between the corners: {first[name]} and {slow[name]}")
 
     areas = def_areas(results / "6_final.def", macro_sizes(lef))
     _close("cell_area_um2", first["cell_area_um2"], areas["logic"], AREA_TOLERANCE)
@@ -109,16 +109,16 @@ def check(folder, lef):
     _close("fill_area_um2", first["fill_area_um2"], areas["fill"], AREA_TOLERANCE)
     _close("utilisation", first["utilisation"], (areas["logic"] + areas["tap"]) / first["core_area_um2"], 0.005)
     # a swapped Liberty would show as a slow corner with more setup slack than the typical one
-    if second["worst_setup_slack_ns"] >= first["worst_setup_slack_ns"]:
-        raise FigureError(f"worst_setup_slack_ns at {CORNERS[1]} ({second['worst_setup_slack_ns']:.3f} ns) is not "
+    if slow["worst_setup_slack_ns"] >= first["worst_setup_slack_ns"]:
+        raise FigureError(f"worst_setup_slack_ns at {CORNERS[1]} ({slow['worst_setup_slack_ns']:.3f} ns) is not "
                           f"below {CORNERS[0]} ({first['worst_setup_slack_ns']:.3f} ns)")
 
     for corner in CORNERS:
-        second = read_report(folder / f"sta_{corner}.log", SLACKS)
+        rerun = read_report(folder / f"sta_{corner}.log", SLACKS)
         for name in SLACKS:
-            if abs(reports[corner][name] - second[name]) > SLACK_TOLERANCE_NS:
+            if abs(reports[corner][name] - rerun[name]) > SLACK_TOLERANCE_NS:
                 raise FigureError(f"{corner} {name}: report.tcl gives {reports[corner][name]:.3f} ns, "
-                                  f"sta.tcl {second[name]:.3f} ns")
+                                  f"sta.tcl {rerun[name]:.3f} ns")
 
     wire = router_wire_length(folder / "logs/abwide/onehot_slice" / variant / "5_2_route.log")
     _close("wire_length_um", first["wire_length_um"], wire, WIRE_TOLERANCE)
