@@ -11,7 +11,7 @@ from . import liberty, ngspice, timing
 from .logic import Expression
 from .ngspice import Corner, SimulationError
 from .stimulus import (
-    EVALUATE, START, Block, constant, edge_points, level, ramp, settle,
+    EVALUATE, SETTLED, START, WINDOW, Block, constant, edge_points, level, longer, ramp, settle,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,6 +33,9 @@ SEARCH_STEPS = 8
 GUARD = 2e-12
 HIGH = 0.9
 LOW = 0.1
+
+# longer runs of an arc's unsettled points before it fails
+SETTLE_ROUNDS = 3
 
 # disable delay ends when the current into the held output falls to this share
 RELEASED = 0.1
@@ -288,16 +291,21 @@ class CellCorner:
         clock = self.library.clock
         return bool(clock) and related != clock and bool(state.get(clock))
 
-    def arc_block(self, tag, arc, edge, state, slew, load):
-        """One transient of an arc at a slew in ns and a load in pF."""
+    def _start(self, state, related):
+        return EVALUATE if self._evaluates_first(state, related) else START
+
+    def arc_block(self, tag, arc, edge, state, slew, load, settling=None):
+        """One transient of an arc at a slew in ns and a load in pF; settling in s overrides the
+        time that the cell's settle rule gives after the input ramp."""
         slew *= 1e-9
         block = Block(tag, self.vdd)
         rising_input = input_rises(arc, edge)
         evaluates = self._evaluates_first(state, arc.related)
-        start = EVALUATE if evaluates else START
+        start = self._start(state, arc.related)
         points = edge_points(start, slew, rising_input, self.vdd)
-        largest = max(self.loads_for(arc.related))
-        settling = settle(load, largest, self.cell.settle)
+        if settling is None:
+            largest = max(self.loads_for(arc.related))
+            settling = settle(load, largest, self.cell.settle)
         # A falling clock starts from the cell's DC state with the clock high, as after a clock
         # stopped high: the longer the clock has been high, the higher a selected branch has lifted
         # the nodes that precharge must pull down again, so this is the slowest history. Should that
@@ -316,6 +324,9 @@ class CellCorner:
         block.delay("delay", arc.related, related_edge, arc.output, edge, start)
         block.transition("transition", arc.output, edge, start)
         block.charge("charge", "vvdd", start - 5e-12, stop)
+        # find fails at the very last time point
+        block.level("end", arc.output, stop - 1e-12)
+        block.settling = settling
         return block
 
     def disable_block(self, tag, arc, state, slew):
@@ -360,6 +371,7 @@ class CellCorner:
     def table(self, arc, edge, states):
         slews, loads = self.slews_for(arc.related), self.loads_for(arc.related)
         blocks = []
+        points = {}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
                 for k, state in enumerate(states):
@@ -367,7 +379,9 @@ class CellCorner:
                         if j == 0:
                             blocks.append(self.disable_block(f"p{i}_0_{k}", arc, state, slew))
                     else:
-                        blocks.append(self.arc_block(f"p{i}_{j}_{k}", arc, edge, state, slew, load))
+                        tag = f"p{i}_{j}_{k}"
+                        blocks.append(self.arc_block(tag, arc, edge, state, slew, load))
+                        points[tag] = (state, slew, load)
         name = f"{arc.kind}_{arc.related}_{arc.output}_{edge}"
         driven = (arc.output,) if arc.kind == "three_state_disable" else ()
         extra = ()
@@ -375,7 +389,44 @@ class CellCorner:
             extra = ("v_pull pull 0 pwl(0 0 1 0)", "v_level level 0 pwl(0 0 1 0)",
                      f"b_pull {ngspice.node(arc.output)} 0 i=v(pull)*(v({ngspice.node(arc.output)})-v(level))")
         results = self.run(name, blocks, driven, extra)
+        if arc.kind != "three_state_disable":
+            results = self._settle(arc, edge, blocks, points, results, name, driven, extra)
         return self._tables(arc, edge, states, slews, loads, results, name)
+
+    def _settle(self, arc, edge, blocks, points, results, name, driven, extra):
+        """Run again, with a longer transient, each point whose output has not reached its rail when
+        the transient ends, so that its supply charge takes in the whole edge."""
+        rail = level(edge == "rise", self.vdd)
+        found = dict(results)
+
+        def unsettled(candidates):
+            return [block for block in candidates
+                    if abs(ngspice.expect(found, [f"{block.tag}_end"], name)[0] - rail) > SETTLED * self.vdd]
+
+        late = unsettled(blocks)
+        for attempt in range(1, SETTLE_ROUNDS + 1):
+            if not late:
+                return found
+            again = []
+            for block in late:
+                end, transition = ngspice.expect(found, [f"{block.tag}_end", f"{block.tag}_transition"], name)
+                state, slew, load = points[block.tag]
+                room = WINDOW - self._start(state, arc.related) - ramp(slew * 1e-9)
+                settling = min(block.settling + longer(abs(end - rail) / self.vdd, transition), room)
+                if settling <= block.settling:
+                    raise CharacteriseError(
+                        f"{self.cell.name} {name} at {self.corner.name}: point {block.tag} leaves {arc.output} at "
+                        f"{end:.4g} V when the {WINDOW * 1e9:g} ns window ends")
+                again.append(self.arc_block(block.tag, arc, edge, state, slew, load, settling))
+            found.update(self.run(f"{name}_settle{attempt}", again, driven, extra))
+            late = unsettled(again)
+        if late:
+            block = late[0]
+            end = ngspice.expect(found, [f"{block.tag}_end"], name)[0]
+            raise CharacteriseError(
+                f"{self.cell.name} {name} at {self.corner.name}: point {block.tag} leaves {arc.output} at {end:.4g} V "
+                f"after {SETTLE_ROUNDS} longer runs, not within {SETTLED:.1%} of its rail")
+        return found
 
     def _tables(self, arc, edge, states, slews, loads, results, name):
         delay, transition, energy = [], [], []

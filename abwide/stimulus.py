@@ -1,5 +1,7 @@
 """Control blocks for the characteriser's decks: one transient per block, measures echoed as RESULT lines."""
 
+import math
+
 from .ngspice import node, pwl
 
 # share of the swing that a straight ramp spends between the slew thresholds
@@ -10,12 +12,16 @@ SLEW_HIGH = 0.8
 START = 50e-12
 # a precharge cell evaluates from here on, after its clock rose at START
 EVALUATE = 250e-12
-# the plan's 3 ns, and 3 ns more where a precharge cell evaluates before its clock falls, because
-# abwide_smux16_x1 needs up to 2 ns for each edge at the slow corner, the largest load and slew
+# the longest transient of any point; abwide_smux16_x1's CK fall takes 5 ns at the slow corner, the
+# largest slew and load
 WINDOW = 6e-9
-# settling after the input ramp, from SETTLE at no load to SETTLE + LOADED at the largest load of the cell
+# first settling after the input ramp, from SETTLE at no load to SETTLE + LOADED at the largest load
+# of the cell
 SETTLE = 0.3e-9
 LOADED = 0.9e-9
+# An output has settled once it is this close to its rail, as a share of VDD. A transient that ends
+# before then runs again for longer, so that the supply charge takes in the whole edge.
+SETTLED = 1e-3
 
 
 def ramp(slew):
@@ -48,6 +54,8 @@ class Block:
         self.vdd = vdd
         self.lines = []
         self.names = []
+        # time after the input ramp that the transient runs, in s
+        self.settling = None
 
     def waveform(self, pin, points):
         self.lines.append(f"alter @v_{node(pin)}[pwl] = {pwl(points)}")
@@ -56,7 +64,8 @@ class Block:
         self.lines.append(f"alter c_{node(pin)} = {picofarad * 1e-12:.6g}")
 
     def transient(self, stop, slew):
-        if stop > WINDOW:
+        # a femtosecond covers the rounding of a window that was filled up to its end
+        if stop > WINDOW + 1e-15:
             raise ValueError(f"{self.tag}: window {stop * 1e9:.2f} ns is longer than {WINDOW * 1e9:g} ns")
         tmax = step(slew)
         self.lines.append(f"tran {tmax / 2:.6g} {stop:.6g} 0 {tmax:.6g}")
@@ -80,6 +89,9 @@ class Block:
         return self.measure(what, f"trig v({node(output)}) val={first * self.vdd:.6g} td={after:.6g} {edge}=1 "
                                   f"targ v({node(output)}) val={second * self.vdd:.6g} td={after:.6g} {edge}=1")
 
+    def level(self, what, pin, time):
+        return self.measure(what, f"find v({node(pin)}) at={time:.6g}")
+
     def charge(self, what, source, start, stop):
         return self.measure(what, f"integ i({source}) from={start:.6g} to={stop:.6g}")
 
@@ -90,3 +102,12 @@ class Block:
 
 def settle(load, largest, base=SETTLE):
     return base + LOADED * load / largest
+
+
+def longer(residual, transition):
+    """More settling for an output that is still residual (a share of VDD) from its rail, in s, taking
+    its tail as a single time constant from the 20 to 80 % transition, with a quarter to spare."""
+    if residual <= SETTLED:
+        return 0.0
+    time_constant = transition / math.log(SLEW_HIGH / SLEW_LOW)
+    return 1.25 * time_constant * math.log(residual / SETTLED) + 20e-12

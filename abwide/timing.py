@@ -43,7 +43,8 @@ class Cell:
     forced: bool = True
     # pins that share their setup and hold, each group with the pins that are searched for it
     shared: tuple = ()
-    # time after an input edge before the output's slowest state has settled, in s
+    # first time after an input ramp that a transient runs, in s; a point whose output has not
+    # settled by then runs again for longer
     settle: float = SETTLE
     # CK high time of the constraint bench, in ns
     evaluation: float = EVALUATION
@@ -81,9 +82,8 @@ CELLS = {
         LOADS_X1,
         leakage=("!CK", f"CK & !({_onehot_terms(8)})", f"CK & ({_onehot_terms(8)})"),
         nodeset={"dyn": "!Y"},
-        # The keeper is sized up to the evaluation rule, so at the slow corner CK to Y passes 0.8 ns at
-        # light loads and 1.7 ns at the largest, while Y rises slowly and leaves the keeper on. A longer
-        # settle would take the CK fall arc past the 6 ns window.
+        # The keeper is sized up to the evaluation rule, so at the slow corner a slowly rising Y leaves
+        # the keeper on and CK to Y reaches 1.14 ns at the largest slew and load.
         settle=1.35e-9,
         evaluation=1.5,
         shared=tuple(

@@ -135,7 +135,12 @@ sections "Domino timing" and "Split domino cell"). Their delay tables are
 shared the same way, so only the end pins' arcs are simulated. The domino
 cells' transients are the longest of the library, because they settle for
 1.1 and 1.35 ns after each edge and hold CK high for 1.5 ns in their
-searches. The counts include the leakage states' transient (one a cell).
+searches. The counts include the leakage states' transient (one a cell),
+but not the points that run again because their output had not settled (the
+characterisation document, section "Grids"). In the run that wrote the
+committed files those were 88 more transients at typ_1p20V_25C, in
+abwide_aomux4_x1 and the two three-state inverters, and 353 at
+slow_1p08V_125C, 228 of them in abwide_aomux4_x1.
 Local runs of the whole stage, with no other load on the machine: 42.3 CPU
 minutes for the four cells of 49bb2c6 (8 workers, 5.8 minutes), 41.8 CPU
 minutes with each leakage state reached by a transient (8 workers, 5.5

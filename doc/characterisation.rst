@@ -43,16 +43,23 @@ Grids
      - 0.001, 0.006, 0.02, 0.06
 
 The largest slew sets ``max_transition`` and the largest load
-``max_capacitance``. A transient lasts at most 3 ns, or 6 ns where the domino
-cell evaluates before its clock falls. Both domino cells are slow at the
-slow corner. The split cell's CK to Y is near 1 ns, and Y falls slowly in
-precharge because DYN is large. At the slow corner the conventional cell's CK to
-Y grows from 0.34 ns at the smallest slew and load to 1.14 ns at the
-largest, because a slowly rising Y leaves the keeper on. Their
-transients settle for 1.1 ns (split) and 1.35 ns (conventional) before the
-load term, where the other cells settle for 0.3 ns. The longest is the
-conventional cell's CK fall arc at the largest slew and load, just under
-6 ns.
+``max_capacitance``. Each transient first runs on after the input ramp for
+0.3 ns plus 0.9 ns times the load over the cell's largest load. The domino
+cells start from 1.1 ns (split) and 1.35 ns (conventional) instead, because
+both are slow at the slow corner. The split cell's CK to Y is near 1 ns, and Y
+falls slowly in precharge because DYN is large. At the slow corner the
+conventional cell's CK to Y grows from 0.34 ns at the smallest slew and load
+to 1.14 ns at the largest, because a slowly rising Y leaves the keeper on.
+
+A point whose output is then still more than 0.1 % of VDD from its rail is
+run again with a longer transient. The extra time takes the output's tail as
+one time constant, found from the measured 20 % to 80 % transition, with a
+quarter to spare. A point that has not settled after three such runs, or that
+would need more than 6 ns, stops the characterisation with an error. Most
+of the points that run again are the larger loads of the static cells, and
+at slow_1p08V_125C also abwide_smux16_x1's CK arcs and end pins. The longest
+transient is that cell's CK fall at the largest slew and load at
+slow_1p08V_125C, 5.0 ns.
 
 Side states
 -----------
@@ -71,12 +78,28 @@ Energy and leakage
 ------------------
 
 The internal energy of an arc is the charge drawn from VDD times VDD over the
-transient. Where the output rises, the load's C·VDD² is taken off. Leakage
-over the window is below 0.01 fJ and is not taken off. ``rise_power`` and
-``fall_power`` therefore add up to the supply energy of a full cycle less the
-load's C·VDD², which is what signoff compares. At small loads the energy of a
-falling output can be slightly negative, because the input edge couples
-charge back into VDD.
+transient, which ends only once the output is within 0.1 % of its rail (see
+Grids). Where the output rises, the load's C·VDD² is taken off. Leakage over
+the window is at most 0.03 fJ (abwide_smux16_x1 at slow_1p08V_125C, 5.7 nW
+for 5 ns) and is not taken off. ``rise_power`` and ``fall_power`` therefore
+add up to the supply energy of a full cycle less the load's C·VDD², which is
+what signoff compares. At small loads the energy of a falling output can be
+slightly negative, because the input edge couples charge back into VDD.
+
+Signoff compares that sum at one grid point within a factor of 1.35, so the
+bench ``energy_static`` compares it within 5 % for every combinational and
+enable arc of the static cells, at the largest load and the first and last
+slew, at slow_1p08V_125C. It is our own code (``benches/recheck/energy.py``)
+and shares none with the characteriser. A combinational arc's input rises,
+falls and rises again, 4 ns apart after each ramp, and the last two edges make
+the cycle. An enable arc starts from the operating point with Y held at the
+other rail by a switch that lets go 0.1 ns before the enable edge. Each window
+must end with Y within 0.1 % of its rail. The side states are the sparsest
+and the densest that let the pin move Y, and the Liberty figure must lie
+within 5 % of the range that they span. For S0 of abwide_aomux4_x1 at the
+first slew these are the partner branch off and its select high, 13.0 and
+13.7 fJ. A separate run of all 27 side states of that point, outside CI,
+gave 12.7 to 13.7 fJ, inside the 5 % margin.
 
 Leakage is the power from every source at one operating point, averaged over
 the sampled states of each ``when`` condition of the cell table. Each state is
@@ -138,6 +161,14 @@ its own, and its transition table states the smallest slew of the grid.
 Signoff does
 not simulate disable arcs, so the bench ``recheck_tinv`` simulates both edges
 again, and the off-state capacitance, in its own code.
+
+The enable energy starts from the operating point, where the middle nodes of
+the stacks sit at their rails. In a bus, A can move while EN is low, and then
+the middle node of the NMOS stack is left below VSS. In a separate run of
+abwide_tinv_x2 at slow_1p08V_125C with A falling 0.6 ns before EN rose, that
+node stood at -0.22 V and the enable rise drew 0.46 fC more from VDD, about
+0.5 fJ or 8 % of the arc's rise plus fall at 120 fF. The Liberty cannot hold
+both histories, and it keeps the operating point.
 
 Domino timing
 -------------

@@ -336,6 +336,12 @@ which CI prints until that part is built and passes.
        again with one select high and its data low.
      - Covered by the rows ``dmux8_hold`` and ``smux16_hold`` at ff and fs,
        1.32 V, 125 C, whose decks run both states and report the worse.
+   * - Liberty energy closed before Y settled
+     - abwide_tinv_x4, 240 fF, slow_1p08V_125C: rise plus fall 66 % low, Y at
+       94.5 % of VDD.
+     - High
+     - Each arc's transient runs until Y is within 0.1 % of its rail.
+     - Row ``static_energy_settled``.
 
 The review found the rest of the plan sound. This covers the area of
 abwide_smux16_x1 (about 18 x 5.04 um, against 118 um\ :sup:`2` of kit AND-OR

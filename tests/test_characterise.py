@@ -13,10 +13,10 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
-def probe(monkeypatch, tmp_path, name, load=0.01):
+def probe(monkeypatch, tmp_path, name, load=0.01, settle=timing.SETTLE):
     """A one-input probe cell from tests/cases at a single slew and load."""
     monkeypatch.setattr(timing, "SLEWS", (0.001,))
-    cell = timing.Cell(name, ("A",), {"Y": "A"}, (load,), leakage=("A",))
+    cell = timing.Cell(name, ("A",), {"Y": "A"}, (load,), leakage=("A",), settle=settle)
     library = timing.Library(cell)
     corner = characterise.CellCorner(library, TYPICAL, netlist=CASES / f"{name}.spice", runs=tmp_path)
     arc = library.arcs()[0]
@@ -44,6 +44,68 @@ def test_energy_against_cv2(monkeypatch, tmp_path):
     assert abs(rise) < 0.05 * cv2
     assert abs(fall) < 0.05 * cv2
     assert rise + cv2 == pytest.approx(cv2, rel=0.05)
+
+
+def test_energy_closes_once_the_output_has_settled(monkeypatch, tmp_path):
+    # 1.2 ns after the edge Y is 9 % short of VDD, so a charge integral that closed there would
+    # give a rise energy of about -9 % of CV2
+    corner, arc = probe(monkeypatch, tmp_path, "slow_switch_probe")
+    cv2 = 0.01 * 1.2 ** 2
+    for edge in ("rise", "fall"):
+        table = corner.table(arc, edge, arc.states[edge])
+        assert abs(table["energy"][0][0]) < 0.002 * cv2
+        assert table["delay"][0][0] * 1e-9 == pytest.approx(math.log(2) * 50e3 * 10e-15, rel=0.02)
+    assert (tmp_path / "typ_1p20V_25C" / "slow_switch_probe" / "combinational_A_Y_rise_settle1").is_dir()
+
+
+def test_output_that_cannot_settle_in_the_window_fails(monkeypatch, tmp_path):
+    # Y passes 80 % within the first run's 3.4 ns, but needs 10 ns to come within 0.1 % of VDD
+    corner, arc = probe(monkeypatch, tmp_path, "stuck_switch_probe", settle=2.5e-9)
+    with pytest.raises(characterise.CharacteriseError, match="window ends"):
+        corner.table(arc, "rise", arc.states["rise"])
+
+
+def settle_runs(monkeypatch, tmp_path, edge, ends):
+    """Run _settle on one point whose output ends at each level of ends in turn; returns the runs made."""
+    corner, arc = probe(monkeypatch, tmp_path, "switch_probe")
+    state = arc.states[edge][0]
+    block = corner.arc_block("p0_0_0", arc, edge, state, 0.001, 0.01)
+    made = []
+
+    def run(name, blocks, driven=(), extra=()):
+        made.append([candidate.settling for candidate in blocks])
+        return {"p0_0_0_end": ends[len(made)], "p0_0_0_transition": 1e-10}
+
+    monkeypatch.setattr(corner, "run", run)
+    results = {"p0_0_0_end": ends[0], "p0_0_0_transition": 1e-10}
+    corner._settle(arc, edge, [block], {"p0_0_0": (state, 0.001, 0.01)}, results, "test", (), ())
+    return block.settling, made
+
+
+@pytest.mark.parametrize("edge, rail", [("rise", 1.2), ("fall", 0.0)])
+def test_point_just_inside_its_rail_is_not_run_again(monkeypatch, tmp_path, edge, rail):
+    inside = rail + (-1 if rail else 1) * 0.999e-3 * 1.2
+    _, made = settle_runs(monkeypatch, tmp_path, edge, [inside])
+    assert made == []
+
+
+@pytest.mark.parametrize("edge, rail", [("rise", 1.2), ("fall", 0.0)])
+def test_point_just_past_its_rail_runs_longer(monkeypatch, tmp_path, edge, rail):
+    sign = -1 if rail else 1
+    first, made = settle_runs(monkeypatch, tmp_path, edge, [rail + sign * 1.001e-3 * 1.2, rail])
+    assert len(made) == 1 and made[0][0] > first
+
+
+def test_point_that_stays_short_fails_after_its_rounds(monkeypatch, tmp_path):
+    short = 1.2 * (1 - 2e-3)
+    with pytest.raises(characterise.CharacteriseError, match="longer runs"):
+        settle_runs(monkeypatch, tmp_path, "rise", [short] * (characterise.SETTLE_ROUNDS + 1))
+
+
+@pytest.mark.parametrize("residual, extra", [(1e-3, 0.0), (1e-3 * math.e ** 2, 1.25 * 2e-9 + 20e-12)])
+def test_longer_settling_from_the_residual(residual, extra):
+    from abwide.stimulus import longer
+    assert longer(residual, math.log(4) * 1e-9) == pytest.approx(extra, rel=1e-9)
 
 
 # picking the worst side state

@@ -62,7 +62,7 @@ every cell, study figure and fault that is not built yet.
 | `benches/sizing/` | sizing runs of the domino cells (`keeper.py` for abwide_dmux8_x1 and `smux16.py` for abwide_smux16_x1 and abwide_lkref on schematics, `band.py` for the size sweep of both on extracted cells over the study and range conditions, and the range grid) |
 | `benches/range/` | the range benches of both domino cells (evaluation, hold with the clock stopped, precharge), run by `signoff` through `signoff/abwide_range.toml` |
 | `benches/lkref/` | the bench of abwide_lkref: bias level, keeper mirror, settling and kick, run by `signoff` |
-| `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate or cannot reach (the split cell's precharge from the clock stopped high), run by it as benches |
+| `benches/recheck/` | second simulation of the Liberty figures that `signoff` does not simulate or cannot reach (the split cell's precharge from the clock stopped high), and `energy.py`, which holds the static cells' energy at their largest loads within 5 % of runs that last until Y has settled; `signoff` runs both as benches |
 | `benches/buskeep/` | the bus keeper's hold and overdrive benches on a 16-input bus, run by `signoff` |
 | `benches/cells/` | `compare.py`, which writes the table of every cell beside its nearest kit cell from both typical Liberty files |
 | `benches/history/` | `clock_high.py`: a domino cell's CK to Y fall against the time that CK was high before it fell |
