@@ -199,27 +199,28 @@ in these checks includes the one at the end of its window, because ngspice's
    * - setup_falling, rise
      - a rising input reaches Y before the evaluation window ends
      - Y reaches 0.9 VDD before CK falls through 50 %
-     - 0.441, 0.816 to 0.822
+     - 0.294 to 0.300, 0.470 to 0.476
    * - hold_falling, rise
      - the next cycle's input, launched on the CK fall, does not disturb Y
      - Y stays below 0.1 VDD
-     - -0.292, -0.564 to -0.559
+     - -0.170, -0.264 to -0.259
    * - setup_rising, fall
      - an old 1 that falls late is still read as 0
      - Y stays below 0.1 VDD while CK is high
-     - -0.347 to -0.339, -0.638 to -0.634
+     - -0.228 to -0.220, -0.339 to -0.330
    * - hold_rising, fall
      - a 1 stays until Y has risen
      - Y is above 0.9 VDD when CK falls
-     - 0.400 to 0.406, 0.745 to 0.757
+     - 0.255 to 0.267, 0.394 to 0.400
 
-The figures are from the run that wrote the committed ``lib/`` files. The
+The figures are read from the committed ``lib/`` files, over the sixteen
+select and data pins. The
 falling-input checks are taken against the rising CK edge, because that is
 where the cell can fail. A 1 that falls after Y has risen is harmless, since
 nothing recharges the dynamic node until CK falls and the Verilog model holds
 Y the same way. The two negative setups mean that an old 1 may fall up to
-339 ps (typical) after CK rises and still be read correctly, while a new 1
-must stay at least 406 ps. Between the two the result is not defined.
+220 ps (typical) after CK rises and still be read correctly, while a new 1
+must stay at least 267 ps. Between the two the result is not defined.
 
 The checks are searched on branches 0 and 7, the two ends of the cell, for
 their select and data pins, and every other pin of the same kind takes the

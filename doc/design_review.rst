@@ -342,6 +342,12 @@ which CI prints until that part is built and passes.
      - High
      - Each arc's transient runs until Y is within 0.1 % of its rail.
      - Row ``static_energy_settled``.
+   * - The split cell's range grid leaves out tt and fs
+     - abwide_smux16_x1 misses 800 ps at 1.08 V at tt, -40 C and 25 C and at
+       fs, -40 C, while its document read as if only slow NMOS fail.
+     - Medium
+     - Stated in the split cell's document.
+     - Row ``open/range/smux16_low_supply_tt_fs``.
 
 The review found the rest of the plan sound. This covers the area of
 abwide_smux16_x1 (about 18 x 5.04 um, against 118 um\ :sup:`2` of kit AND-OR

@@ -333,8 +333,8 @@ model takes) the committed Liberty gives these figures.
      - 0.511
      - 0.931
    * - CK to Y, falling (precharge) (ns)
-     - 0.237
-     - 0.329
+     - 0.294
+     - 0.449
    * - S0 to Y, D0 to Y with CK high (ns)
      - 0.444, 0.451
      - 0.811, 0.819
@@ -406,14 +406,19 @@ VDD/2 within those 2 ns, and a cut marked "miss" is over 800 ps.
      - 419 ps
      - 309 ps
 
-In plain words, with slow NMOS the cell works at 1.32 V at every
-temperature, at 1.2 V only at 125 C in ss and at 25 C and 125 C in sf, and
-at 1.08 V only at sf, 125 C. The grid does not cover tt, ff and fs. At tt,
-1.2 V the study bench measures 372 to 651 ps over -40 C to 110 C, and at fs,
-1.08 V, -40 C the precharge row sees DYN discharge within its 1 ns
-evaluation. Below about 1.2 V the selected branch lifts A1 so little that M1
-barely conducts, and the cold makes it worse, because the branches'
-threshold rises.
+In plain words, at the two slow-NMOS corners of the grid the cell works at
+1.32 V at every temperature, at 1.2 V only at 125 C in ss and at 25 C and
+125 C in sf, and at 1.08 V only at sf, 125 C. The grid does not cover tt, ff
+and fs. The cell also misses 800 ps at 1.08 V at tt, -40 C and 25 C, and at
+fs, -40 C. At tt, 1.08 V, -40 C it does not evaluate within the 1 ns that CK
+is high in a 2 ns cycle, and at fs, 1.08 V, -40 C it reads a 1 wrongly in a
+2 ns cycle when CK comes through a buffer. These three cuts come from runs of
+the extracted cell outside the project's benches, with one branch on
+(branches 0, 7, 8 and 15), VBK from one abwide_lkref, CK through
+abwide_inv_x1 and abwide_buf_x4 with 20 fF of wire, and the grid's load on
+Y. Below about 1.2 V the selected branch lifts A1 so little that M1 barely
+conducts, and the cold makes it worse, because the branches' threshold
+rises.
 
 ``signoff run signoff/abwide_range.toml`` holds the cell to the range rows.
 It meets the hold rows at ff and fs, 1.32 V, 125 C (Y below 0.4 % of VDD in
