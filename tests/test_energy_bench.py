@@ -198,6 +198,14 @@ def test_falling_window_must_end_at_its_rail(end, late):
     assert bool(energy.unsettled({"end_w": end}, [window], VDD)) == late
 
 
+def test_cycle_checks_its_first_window_but_measures_the_last_two():
+    (buf,) = energy.read_arcs(parse(liberty_text()), "switch_buf")
+    run, windows = energy.combinational_run("cycle", buf, {}, 0.0186, VDD)
+    assert [(window.level, window.measured) for window in windows] == [(1, False), (0, True), (1, True)]
+    assert [key for key, _ in run.measures if key.startswith("end_")] == ["end_w0", "end_w1", "end_w2"]
+    assert windows[1].closes == pytest.approx(windows[2].opens) and windows[2].closes < run.stop
+
+
 def test_load_comes_off_a_rising_window_only():
     rise = energy.Window("r", 0.0, 1.0, 1, True)
     fall = energy.Window("f", 1.0, 2.0, 0, True)
@@ -249,6 +257,14 @@ def test_wrong_liberty_energy_fails(tmp_path, capsys, change):
     code, figures, _ = run_main(tmp_path, capsys, liberty_text(**change))
     assert code == 0
     assert figures["failures"] == 2
+
+
+def test_output_that_has_not_settled_fails(tmp_path, capsys):
+    text = liberty_text().replace("cell (switch_buf)", "cell (switch_slow)")
+    code, figures, output = run_main(tmp_path, capsys, text, cells=("switch_slow",))
+    assert code == 0
+    assert figures["failures"] > 0 and "not within 0.1 % of its rail" in output.out
+    assert not any(key.startswith("switch_slow_A") for key in figures)
 
 
 def test_liberty_of_another_supply_fails(tmp_path, capsys):

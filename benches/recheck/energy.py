@@ -252,7 +252,7 @@ def combinational_run(name, arc, state, slew, vdd):
     for number, (time, level) in enumerate(zip(times, (1, 0, 1))):
         output = arc.function({**state, arc.pin: level})
         windows.append(Window(f"w{number}", time - BEFORE, time - BEFORE + span, output, number > 0))
-    return Run(name, sources, stop, window_measures(windows)), windows[1:]
+    return Run(name, sources, stop, window_measures(windows)), windows
 
 
 def enable_run(name, arc, state, level, slew, vdd):
@@ -349,23 +349,24 @@ def recheck_cell(library, corner, name):
                 else:
                     run, windows = enable_run(tag, arc, *state, slew, corner.vdd)
                 runs.append(run)
-                plans.append((arc, row, run, windows))
+                plans.append((number, row, run, windows))
     folder = corner.folder / "energy" / name
     folder.mkdir(parents=True, exist_ok=True)
     results = recheck.run_parts(folder, name, corner, ports, runs, [f"cload y 0 {load:g}p", *HOLD_SWITCH])
 
     failures, figures = [], {}
     energies = {(number, row): ([], []) for number, arc in enumerate(arcs) for row in range(len(arc.slews))}
-    for arc, row, run, windows in plans:
+    for number, row, run, windows in plans:
         result = results[run.name]
         late = unsettled(result, windows, corner.vdd)
         if late:
-            failures += [f"{name} {arc.pin} run {run.name}: Y is at {level:.4f} V when window {label} closes, "
-                         f"not within {100 * SETTLED:g} % of its rail" for label, level in late]
+            failures += [f"{name} {arcs[number].pin} run {run.name}: Y is at {level:.4f} V when window {label} "
+                         f"closes, not within {100 * SETTLED:g} % of its rail" for label, level in late]
             continue
-        rises, falls = energies[(arcs.index(arc), row)]
+        rises, falls = energies[(number, row)]
         for window in windows:
-            (rises if window.level else falls).append(window_energy(result, window, corner.vdd, load))
+            if window.measured:
+                (rises if window.level else falls).append(window_energy(result, window, corner.vdd, load))
     for number, arc in enumerate(arcs):
         found = [energies[(number, row)] for row in range(len(arc.slews))]
         if any(not rises or not falls for rises, falls in found):
