@@ -62,11 +62,14 @@ def compile_function(text, inputs, where):
     return function
 
 
+def every_state(others):
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
 def choose_states(accept, others):
     """Side states for an arc: the one with the fewest inputs high and the one with the most. Ties go
     to the state that sets the earlier pins low for the first, and high for the second."""
-    every = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
-    found = [state for state in every if accept(state)]
+    found = [state for state in every_state(others) if accept(state)]
     if not found:
         return []
     sparsest = min(found, key=lambda state: sum(state.values()))
@@ -168,9 +171,8 @@ def make_arc(name, pin, related, kind, inputs, function, disabled):
 
     if disabled is None:
         raise RecheckError(f"{where}: an enable arc on an output without three_state")
-    every = [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
     levels = [level for level in (0, 1)
-              if any(enabled(at(state, level)) and not enabled(at(state, 1 - level)) for state in every)]
+              if any(enabled(at(state, level)) and not enabled(at(state, 1 - level)) for state in every_state(others))]
     if len(levels) != 1:
         raise RecheckError(f"{where}: {related} does not enable {output} at one level")
     level = levels[0]
