@@ -341,8 +341,9 @@ the middle of the grid.
 
 Signoff's bench holds CK high for about 4.2 ns, so it finds the split cell's
 table slower than its own run by about the gap between the 4.1 ns and DC
-rows. That item stays open in the pending list with a reason that starts with
-'tool:', and the bench ``precharge_smux16`` stands in: it runs the CK to Y
+rows. No one table holds both histories, so that item stays open in the
+pending list as a row of the design, and the bench ``precharge_smux16``
+stands in: it runs the CK to Y
 fall again in its own code from the clock stopped high, at the table's
 fourth slew and first load, and its row fails beyond 5 % or 2 ps.
 
